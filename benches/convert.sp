@@ -1,0 +1,124 @@
+intrip convert: eight DC inputs after a supply ramp
+
+.include $ROOT/circuits/sar_adc.spice
+.include $ROOT/benches/sar_ctrl_cosim.spice
+
+* supply ramp, 0.2 ohm of package and 100 pF of on-chip decoupling
+.param tramp=20n
+vsup sup 0 pwl(0 0 {tramp} {vdd})
+rsup sup vdd 0.2
+cdec vdd 0 100p
+
+* reference: 1 ohm to 10 nF on the board, 0.5 ohm of bond wire
+vref0 ref0 0 pwl(0 0 {tramp} {vref})
+rref0 ref0 refb 1
+cref refb 0 10n
+rref refb vref 0.5
+
+* common mode
+vcm0 cm0 0 pwl(0 0 {tramp} {vcm})
+rcm0 cm0 cmb 100
+ccm cmb 0 1n
+rcm cmb vcm 5
+
+* clock, 200 MHz through 50 ohm, rising edges at 2.5 ns + k * 5 ns
+vclk clk0 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+rclk clk0 clk 50
+
+* reset released on a falling clock edge after the ramp, phi_t idle high
+vrst rst0 0 pwl(0 0 {tramp} 0 36.1n 0 36.3n {vdd})
+rrst rst0 rst_n 1k
+vphi phi0 0 pwl(0 0 {tramp} {vdd})
+rphi phi0 phi_t 1k
+
+* inputs: differential steps between sampling instants, 50 ohm per side
+.param lsb={2*vref/1024}
+.param d0={-460.5*lsb} d1={-329.5*lsb} d2={-197.5*lsb} d3={-66.5*lsb}
+.param d4={65.5*lsb} d5={196.5*lsb} d6={328.5*lsb} d7={459.5*lsb}
+.param tstep=60n t0=50n
+vinp0 inp0 0 pwl(0 {vcm+d0/2} {t0+tstep} {vcm+d0/2} {t0+tstep+1n} {vcm+d1/2} {t0+2*tstep} {vcm+d1/2} {t0+2*tstep+1n} {vcm+d2/2}
++ {t0+3*tstep} {vcm+d2/2} {t0+3*tstep+1n} {vcm+d3/2} {t0+4*tstep} {vcm+d3/2} {t0+4*tstep+1n} {vcm+d4/2}
++ {t0+5*tstep} {vcm+d4/2} {t0+5*tstep+1n} {vcm+d5/2} {t0+6*tstep} {vcm+d5/2} {t0+6*tstep+1n} {vcm+d6/2}
++ {t0+7*tstep} {vcm+d6/2} {t0+7*tstep+1n} {vcm+d7/2})
+vinn0 inn0 0 pwl(0 {vcm-d0/2} {t0+tstep} {vcm-d0/2} {t0+tstep+1n} {vcm-d1/2} {t0+2*tstep} {vcm-d1/2} {t0+2*tstep+1n} {vcm-d2/2}
++ {t0+3*tstep} {vcm-d2/2} {t0+3*tstep+1n} {vcm-d3/2} {t0+4*tstep} {vcm-d3/2} {t0+4*tstep+1n} {vcm-d4/2}
++ {t0+5*tstep} {vcm-d4/2} {t0+5*tstep+1n} {vcm-d5/2} {t0+6*tstep} {vcm-d5/2} {t0+6*tstep+1n} {vcm-d6/2}
++ {t0+7*tstep} {vcm-d6/2} {t0+7*tstep+1n} {vcm-d7/2})
+rinp inp0 vinp 50
+rinn inn0 vinn 50
+
+* converter
+xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
+
+* output pins, 10 fF each
+cc9 c9 0 10f
+cc8 c8 0 10f
+cc7 c7 0 10f
+cc6 c6 0 10f
+cc5 c5 0 10f
+cc4 c4 0 10f
+cc3 c3 0 10f
+cc2 c2 0 10f
+cc1 c1 0 10f
+cc0 c0 0 10f
+cvalid valid 0 10f
+
+.control
+save v(vinp) v(vinn) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.q) v(clk) v(vdd) v(vref)
++ v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn)
++ v(xadc.xswp.g) v(xadc.xswp.g1) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswn.g) v(xadc.xswn.g1)
++ v(xadc.xinp.g) v(xadc.xinp.g1) v(xadc.xinn.g) v(xadc.xinn.g1)
+tran 10p 600n 0 20p
+
+* waveforms of the whole run for the conversion plot
+wrdata convert_wave.txt v(clk) v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn) v(xadc.q)
+
+* device voltages in the sampling and input switches
+let boot_vgs = max(v(xadc.xswp.g) - v(vinp))
+let boot_vgd = max(v(xadc.xswp.g) - v(xadc.topp))
+let boot_vds_cascode = max(v(xadc.xswp.g) - v(xadc.xswp.g1))
+let boot_vgs_n = max(v(xadc.xswn.g) - v(vinn))
+let boot_vdd_off = max(v(vinp) - v(xadc.xswp.g))
+let input_vgs = max(v(xadc.xinp.g) - v(xadc.cinp))
+let input_vgd = max(v(xadc.xinp.g) - v(xadc.topp))
+let input_vds_cascode = max(v(xadc.xinp.g) - v(xadc.xinp.g1))
+echo "boot_vgs_max_v = $&boot_vgs"
+echo "boot_vgd_max_v = $&boot_vgd"
+echo "boot_cascode_vds_max_v = $&boot_vds_cascode"
+echo "boot_n_vgs_max_v = $&boot_vgs_n"
+echo "boot_off_vdg_max_v = $&boot_vdd_off"
+echo "input_vgs_max_v = $&input_vgs"
+echo "input_vgd_max_v = $&input_vgd"
+echo "input_cascode_vds_max_v = $&input_vds_cascode"
+
+* one line per conversion: the input at its sampling edge and the code read 1 ns after valid
+meas tran vdd_end find v(vdd) at=595n
+let half = vdd_end/2
+
+* gap from the sampling edge to join, second frame
+meas tran tsample_edge when v(xadc.sample)=$&half fall=2
+meas tran tjoin_edge when v(xadc.join)=$&half rise=2
+let join_gap = (tjoin_edge - tsample_edge) * 1e9
+echo "join_gap_ns = $&join_gap"
+foreach k 1 2 3 4 5 6 7 8 9
+  meas tran tsample when v(xadc.sample)=$&half fall=$k
+  meas tran tvalid when v(valid)=$&half rise=$k
+  let tread = tvalid + 1n
+  meas tran vp find v(vinp) at=$&tsample
+  meas tran vn find v(vinn) at=$&tsample
+  let code = 0
+  let weight = 512
+  foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+    meas tran level find v($bit) at=$&tread
+    if level > half
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  let vd_mv = (vp - vn) * 1000
+  echo "conversion $k vd_mv = $&vd_mv code = $&code"
+end
+.endc
+
+.end

@@ -1,0 +1,36 @@
+* comp_input
+
+.subckt comp_input top cin sample join vcm vdd vss
+
+* local phase inverters
+XMPS sb sample vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNS sb sample vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XMPJ jb join vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNJ jb join vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+
+* VCM reset of cin while tracking
+XMNR cin sample vcm vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; near threshold at slow_cold, so the PMOS shares the load
+XMPR cin sb vcm vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       ; cin returns from the last decision to VCM within the track phase
+
+* series switch boot capacitor, referred to cin
+XCB ct cb cap_cmim w=6u l=6u   ; 55 fF against about 8 fF on g and ct
+
+* recharge while open
+XMN1 cb jb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP3 ct g vdd ct sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u        ; well on ct, off while g is boosted
+
+* gate discharge
+XMN4 g1 jb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN5 g vdd g1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u       ; cascode keeps MN4 below vdd
+
+* boost on join
+XMP6 g x ct ct sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u          ; well on ct
+XMP7 x join vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XMN8 x g cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XMN9 x join cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
+XMN10 cb g cin vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      ; boot charge drawn from cin, never from the top plate
+
+* series switch
+XMSW top g cin vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      ; about 1.3 kohm, 0.7 fF on the top plate
+
+.ends

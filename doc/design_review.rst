@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by three independent reads that had only the
+requirements and the plan, and a second read later added three cases. The table keeps each
+failing case, its severity, the fix that the design carries, and the test or run that covers it.
+A run named here is a signoff bench unless it says otherwise. Where nothing covers a case yet,
+the case is on the pending list, signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The comparator input capacitance (50 to 80 fF) tracks with the array and makes the DAC
+       steps 3 % short of the thresholds, 14 LSB at 0.9 of full scale.
+     - serious
+     - comp_input holds the comparator input at VCM during tracking and joins it after
+       sampling. The array has no dummy unit, so the top-plate parasitic outside the array is
+       the extra unit, 4 fF within 3 fF.
+     - convert at every corner, inputs up to 0.9 of full scale. The top-plate capacitance
+       outside the array is measured by ``make top-parasitic`` (an AC run of the sampling
+       switch, comp_input and the lead estimate).
+   * - 2
+     - comp_input joining on the sampling edge lets the comparator capacitance track and lets
+       the VCM reset drive the floating top plate.
+     - serious
+     - clock_gen makes ``join`` at least 0.5 ns after ``sample`` falls, break before make.
+     - convert prints the gap between the sampling edge and join (join_gap_ns) at every corner.
+   * - 3
+     - An NMOS series switch at VCM is below threshold at slow_cold, and a wide one breaks the
+       gain budget.
+     - serious
+     - The series switch is a bootstrapped 1 um NMOS with its boot capacitor on the comparator
+       side.
+     - convert at slow_cold. A separate comp_input bench is not built yet (pending).
+   * - 4
+     - The logic's delay sets the DAC edge, and d_cosim's 1 ns default output delay hides or
+       worsens it.
+     - serious
+     - The decision period is budgeted 0.9 ns for the logic and predriver, 2.0 ns for DAC
+       settling and 2.3 ns for the comparator. d_cosim and every bridge are set to 0.45 ns.
+     - convert at slow_cold. The synthesised logic at slow_cold is not run yet (pending).
+   * - 5
+     - A 3.5 mV offset budget lies inside the error of a 40-sample sigma.
+     - serious
+     - Input pair at L of 0.5 um or more and W L of 7.6 um2 or more per side, 2.8 mV budget.
+     - offset with 40 samples. The 300-sample record is not run yet (pending).
+   * - 6
+     - q is no pin and a random phi_t pulse misses the held state, so the screen can't be read
+       through the converter.
+     - serious
+     - A screen frame in sar_ctrl returns the held state as code[0].
+     - Not built yet: the screen frame and its logic bench are pending.
+   * - 7
+     - With one pair of fighters, a balance voltage 0.15 V from the trip point leaves one branch
+       undetectable even with an infinite open.
+     - examined
+     - The pair's balance voltage is kept within about 50 mV of the forward inverter's trip
+       point with devices well above minimum area.
+     - screen checks that a 1 Gohm open flips each branch before its search. screen_good runs
+       30 mismatch samples at every corner.
+   * - 8
+     - The bootstrapped switch's gate to bulk voltage exceeds 1.32 V whatever the sizing.
+     - minor
+     - abs(Vgs) and abs(Vgd) at most 1.32 V, abs(Vds) at most 1.5 V, gate to bulk above 1.32 V
+       only while the channel is on.
+     - convert prints the largest switch voltages of bootstrap_switch and comp_input.
+   * - 9
+     - The logic needs about 320 uW, against 180 uW budgeted.
+     - minor
+     - The power budget is split again with the logic as its largest line.
+     - power prints VDD and VREF power apart.
+   * - 10
+     - The plan's CI lines add to more than 30 minutes.
+     - minor
+     - The power run is capped at the ramp and five conversions, and every bench has a minutes
+       limit.
+     - The timed CI run recorded in the README.
+   * - 11
+     - With round() as the ideal code, an input past mid-code misses by three codes.
+     - minor
+     - The ideal code is floor(Vd / LSB) + 512, clipped.
+     - The code-error tests in tests/test_code_error.tcl.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The top-plate wiring of 511 units alone can reach 7 fF to ground, and 20 fF in all gives
+       3.6 LSB of gain error at 0.9 of full scale.
+     - serious
+     - Each unit's top-plate stub runs over its own bottom-plate strip, so that part scales with
+       the weights. The rest is estimated from a dimensioned floorplan in the generator of
+       cdac_array (a 25 um lead and the outer fringe, 1.75 fF).
+     - ``make top-parasitic`` and convert at every corner. The estimate stands until the array is
+       drawn, which this design does not plan.
+   * - 2
+     - A load input exactly at full scale leaves the output latch in the wrong state for about
+       a quarter of good parts.
+     - serious
+     - The screen's load frame uses an input at least 30 mV beyond full scale differentially,
+       and the screen result counts only if the load frame returned code 1023 or 0.
+     - Not built yet: the rule is part of the screen frame's description, which is pending.
+   * - 3
+     - The power bench leaves out the clock tree and routed wires, which can take the whole
+       margin.
+     - serious
+     - Power is to be simulated on the flow's final netlist with its clock tree and routed wire
+       loads.
+     - Still open and pending until the flow is built. The present power run uses the
+       synthesised netlist with a clock buffer and estimated wire loads.
