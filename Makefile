@@ -18,11 +18,11 @@ synth: build/sar_ctrl_gates.spice
 
 build/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+	iverilog -g2012 -s sar_ctrl_cosim -o $@ rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 
-build/sar_ctrl_gates.spice: rtl/sar_ctrl.sv scripts/synth.tcl scripts/gates_to_spice.tcl
+build/sar_ctrl_gates.spice: rtl/sar_ctrl.sv scripts/synth.tcl
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -c scripts/synth.tcl -l build/synth.log
+	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
 
 # the committed array netlist must be what its generator writes
 cdac: scripts/gen_cdac.tcl circuits/cdac_array.spice

@@ -17,7 +17,7 @@ rref refb vref 0.5
 
 * common mode
 vcm0 cm0 0 pwl(0 0 {tramp} {vcm})
-rcm0 cm0 cmb 100
+rcm0 cm0 cmb 10
 ccm cmb 0 1n
 rcm cmb vcm 5
 
@@ -25,7 +25,8 @@ rcm cmb vcm 5
 vclk clk0 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk0 clk 50
 
-* reset released on a falling clock edge after the ramp, phi_t idle high
+* reset released in a low clock phase after the ramp, phi_t idle high
+* While reset is low, sample follows the clock, so edges are counted from 37 ns on.
 vrst rst0 0 pwl(0 0 {tramp} 0 36.1n 0 36.3n {vdd})
 rrst rst0 rst_n 1k
 vphi phi0 0 pwl(0 0 {tramp} {vdd})
@@ -69,20 +70,20 @@ save v(vinp) v(vinn) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(
 + v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn)
 + v(xadc.xswp.g) v(xadc.xswp.g1) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswn.g) v(xadc.xswn.g1)
 + v(xadc.xinp.g) v(xadc.xinp.g1) v(xadc.xinn.g) v(xadc.xinn.g1)
-tran 10p 600n 0 20p
+tran 10p 600n 0 100p
 
 * waveforms of the whole run for the conversion plot
 wrdata convert_wave.txt v(clk) v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn) v(xadc.q)
 
 * device voltages in the sampling and input switches
-let boot_vgs = max(v(xadc.xswp.g) - v(vinp))
-let boot_vgd = max(v(xadc.xswp.g) - v(xadc.topp))
-let boot_vds_cascode = max(v(xadc.xswp.g) - v(xadc.xswp.g1))
-let boot_vgs_n = max(v(xadc.xswn.g) - v(vinn))
-let boot_vdd_off = max(v(vinp) - v(xadc.xswp.g))
-let input_vgs = max(v(xadc.xinp.g) - v(xadc.cinp))
-let input_vgd = max(v(xadc.xinp.g) - v(xadc.topp))
-let input_vds_cascode = max(v(xadc.xinp.g) - v(xadc.xinp.g1))
+let boot_vgs = vecmax(v(xadc.xswp.g) - v(vinp))
+let boot_vgd = vecmax(v(xadc.xswp.g) - v(xadc.topp))
+let boot_vds_cascode = vecmax(v(xadc.xswp.g) - v(xadc.xswp.g1))
+let boot_vgs_n = vecmax(v(xadc.xswn.g) - v(vinn))
+let boot_vdd_off = vecmax(v(vinp) - v(xadc.xswp.g))
+let input_vgs = vecmax(v(xadc.xinp.g) - v(xadc.cinp))
+let input_vgd = vecmax(v(xadc.xinp.g) - v(xadc.topp))
+let input_vds_cascode = vecmax(v(xadc.xinp.g) - v(xadc.xinp.g1))
 echo "boot_vgs_max_v = $&boot_vgs"
 echo "boot_vgd_max_v = $&boot_vgd"
 echo "boot_cascode_vds_max_v = $&boot_vds_cascode"
@@ -97,12 +98,12 @@ meas tran vdd_end find v(vdd) at=595n
 let half = vdd_end/2
 
 * gap from the sampling edge to join, second frame
-meas tran tsample_edge when v(xadc.sample)=$&half fall=2
-meas tran tjoin_edge when v(xadc.join)=$&half rise=2
+meas tran tsample_edge when v(xadc.sample)=$&half fall=2 td=37n
+meas tran tjoin_edge when v(xadc.join)=$&half rise=2 td=37n
 let join_gap = (tjoin_edge - tsample_edge) * 1e9
 echo "join_gap_ns = $&join_gap"
 foreach k 1 2 3 4 5 6 7 8 9
-  meas tran tsample when v(xadc.sample)=$&half fall=$k
+  meas tran tsample when v(xadc.sample)=$&half fall=$k td=37n
   meas tran tvalid when v(valid)=$&half rise=$k
   let tread = tvalid + 1n
   meas tran vp find v(vinp) at=$&tsample

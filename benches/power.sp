@@ -17,7 +17,7 @@ rref refb vref 0.5
 
 * common mode
 vcm0 cm0 0 pwl(0 0 {tramp} {vcm})
-rcm0 cm0 cmb 100
+rcm0 cm0 cmb 10
 ccm cmb 0 1n
 rcm cmb vcm 5
 

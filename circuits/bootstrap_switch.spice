@@ -16,6 +16,7 @@ XMP3 ct g vdd ct sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 * gate discharge
 XMN4 g1 sb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; sets the sampling edge
 XMN5 g vdd g1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      ; cascode keeps MN4 below vdd
+XMP11 g1 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; parks g1 at vdd while on, so MN5 sees under 1.5 V
 
 * boost while on
 XMP6 g x ct ct sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u         ; passes ct to g, well on ct
