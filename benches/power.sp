@@ -55,7 +55,7 @@ cvalid valid 0 10f
 
 .control
 save v(sup) v(vdd) v(refb) v(vref) v(valid)
-tran 20p 335n 0 50p
+tran 20p 335n 0 100p
 
 * pin currents over four conversions after the discarded first one
 let ivdd = (v(sup) - v(vdd)) / 0.2

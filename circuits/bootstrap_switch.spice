@@ -14,8 +14,8 @@ XMN1 cb sb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMP3 ct g vdd ct sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; well on ct, off while g is boosted
 
 * gate discharge
-XMN4 g1 sb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; sets the sampling edge
-XMN5 g vdd g1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      ; cascode keeps MN4 below vdd
+XMN4 g1 sb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     ; sets the sampling edge, weaker than MN5
+XMN5 g vdd g1 vss sg13_lv_nmos w=6.0u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u     ; six times MN4, so g follows g1 down and MN5 stays under 1.5 V
 XMP11 g1 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; parks g1 at vdd while on, so MN5 sees under 1.5 V
 
 * boost while on

@@ -1,0 +1,81 @@
+# intrip
+
+intrip is a 10-bit differential successive-approximation ADC for the baseband of a low-IF receiver on IHP SG13G2. It converts at 16.7 MS/s from a 200 MHz bench clock, 12 clock periods per conversion, from a 1.08 to 1.32 V supply over -40 to 85 C. Every analog block is hand-written SPICE on sg13_lv devices and cap_cmim capacitors. The comparator's static output latch carries a one-pin screen (phi_t) for resistive opens in its clocked feedback inverter, after the testable latch of "Design-for-Test Techniques for Opens in Undetected Branches in CMOS Latches and Flip-Flops" (Zenteno Ramirez, Espinosa, Champac, IEEE Transactions on VLSI Systems, 2007), section III.A.
+
+The reference (VREF, 1.0 V), the input common mode (VCM, 0.6 V) and the clock come from the bench. The full scale is 2 Vpp differential, so one LSB is 1.953 mV, and the ideal code of a differential input Vd is floor(Vd / LSB) + 512, clipped to 0 and 1023.
+
+## Block diagram
+
+```
+vinp -> bootstrap_switch -> topp --+-- comp_input -> cinp --+
+                          cdac_array P <- cdac_driver P      |
+                                                             +-> comparator -> q -> sar_ctrl -> code[9:0], valid
+                          cdac_array N <- cdac_driver N      |   (comp_preamp,          |
+vinn -> bootstrap_switch -> topn --+-- comp_input -> cinn --+    comp_latch,            +-> dac_p, dac_n
+                                                                  comp_outlatch <- phi_t +-> sample_en, comp_en
+clk -> clock_gen -> sample, join, clkc, clkcb
+```
+
+Each input is sampled on the top plates of its array by a bootstrapped NMOS switch while the bottom plates sit at the reset code, so the first decision is taken on the sampled charge alone. comp_input holds the comparator inputs at VCM while the top plates track and joins them 0.8 ns after the sampling edge, so the comparator's input capacitance does not enter the thresholds. Decisions 2 to 9 set and test on both arrays in complement, and after decision 9 the unit weight has moved on one side only, which gives the last 1 LSB step. sar_ctrl registers each decision on the falling clock edge. The sampling edge, join and the comparator strobe (0.4 ns after each rising edge) are gated from the clock on transistors, so the logic's delay never sets an analog edge.
+
+## Results
+
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads; nothing has been extracted from layout yet. Each figure names the run that made it.
+
+@RESULTS@
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | Differential input, 2 Vpp full scale around VCM |
+| vref | in | DAC reference, 1.0 V |
+| vcm | in | Input common mode, 0.6 V |
+| clk | in | 200 MHz bench clock |
+| rst_n | in | Asynchronous reset, active low |
+| phi_t | in | Screen activation, active low, high in normal operation |
+| code[9:0] | out | Conversion result, registered at the start of T0 |
+| valid | out | High for the T0 period that follows each conversion |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Frame
+
+| Period | Action |
+|---|---|
+| T0, first half of T1 | Track. Bottom plates at the reset code, comparator inputs at VCM |
+| Falling edge of T1 | Sample. The sampling switches and the VCM reset open |
+| 0.5 ns or more later | join rises and connects the comparator inputs to the top plates |
+| T2 to T11, high phase | Decisions 1 to 10, held in the output latch |
+| T2 to T11, falling edge | sar_ctrl registers the decision and steps the DAC |
+| T0 of the next frame | code and valid are registered |
+
+## Open-defect screen
+
+The output latch holds each decision through its clocked feedback inverter. Two long test transistors, MTP from vdd and MTN to vss, act on the feedback inverter's output node while phi_t is low. A transmission gate samples qb while phi_t is high, and that held state enables only the test transistor that fights the branch now holding the node: MTP against the n branch when q is 1, MTN against the p branch when q is 0. A defective latch flips during the 5 ns pulse, and a good one holds. This steered pair departs from the balanced pair of the paper, whose balance voltage must track the forward inverter's trip point within a few mV at slow_cold. The design note "Screen: a balanced test pair has no window at slow_cold" gives the runs behind it.
+
+A tester screens a part in two frames. The load frame converts an input at least 30 mV beyond full scale differentially, so that every decision, including the last, is the same for any good part, and its code must be 1023 (q held at 1, the n branch tested) or 0 (q held at 0, the p branch tested); any other code voids the screen. In the next frame phi_t is driven low for exactly one clock period, from the rising edge of T0 to the rising edge of T1, and the held state is read back as code[0]. The screen frame in sar_ctrl is not built yet, so today the screen is simulated on comp_outlatch alone.
+
+## Using it
+
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with its XSPICE code models and d_cosim's ivlng, Icarus Verilog 13, Yosys with read_slang, tclsh with tcllib, gnuplot, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds sar_ctrl for d_cosim, synthesises it onto sg13g2_stdcell as a SPICE netlist and checks that circuits/cdac_array.spice is what scripts/gen_cdac.tcl writes |
+| `make sim` | Runs the whole converter at tt, prints its codes and plots one conversion to doc/convert_tt.png |
+| `make test` | Runs the measurement tests (code error, open insertion and search) |
+| `make check` | The tests, then `signoff run` on each configuration in signoff/, then the pending list |
+
+`make check` is the test command that CI runs (.ci/run). The benches are plain ngspice decks in benches/, and the screen search is scripts/screen.tcl. While designing, run one bench at one corner, for example `signoff sim signoff/intrip.toml convert --corner tt`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One block a file. cdac_array.spice is written by scripts/gen_cdac.tcl |
+| rtl/ | sar_ctrl and its d_cosim wrapper |
+| benches/ | ngspice decks, and the d_cosim view of sar_ctrl |
+| scripts/ | Code error, screen search, synthesis, array generator and plot, in Tcl |
+| signoff/ | The configuration, the locked limits and the pending list |
+| tests/ | Measurement tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | The design review table and the design notes of failures met on the way |
