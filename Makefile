@@ -36,7 +36,7 @@ test:
 # whole converter at tt, codes printed, one conversion plotted
 sim: all
 	signoff sim signoff/intrip.toml convert --corner tt
-	tclsh scripts/plot_conversion.tcl $(SIM_RUN)/convert_wave.txt doc/convert_tt.png 150 220
+	tclsh scripts/plot_conversion.tcl $(SIM_RUN)/convert_wave.txt doc/convert_tt.png 152 222
 
 check: all test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

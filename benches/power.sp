@@ -57,6 +57,11 @@ cvalid valid 0 10f
 save v(sup) v(vdd) v(refb) v(vref) v(valid)
 tran 20p 335n 0 100p
 
+* the logic must have run: the fourth valid pulse comes 1.3 ns after 272.5 ns
+meas tran t_valid4 when v(valid)=0.5 rise=4
+let valid_fourth = t_valid4 * 1e9
+echo "valid_fourth_rise_ns = $&valid_fourth"
+
 * pin currents over four conversions after the discarded first one
 let ivdd = (v(sup) - v(vdd)) / 0.2
 let iref = (v(refb) - v(vref)) / 0.5

@@ -35,8 +35,9 @@ XTP phi_tb phi_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 XTN phi_tb phi_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives MTN and the sampler
 
 * sample qb while phi_t is high
-XSN state phi_t qb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes a low qb
-XSP state phi_tb qb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes a high qb
+XSN state phi_t qb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u $ passes a low qb, small for little coupling
+XSP state phi_tb qb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u $ passes a high qb
+XCS vss state vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ hold capacitor, keeps the phi_t edges from lifting state above vdd
 
 * pull nq up when q was 1, against the n branch
 XGP mp state vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch, small drop

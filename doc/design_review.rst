@@ -64,8 +64,8 @@ Plan review
      - With one pair of fighters, a balance voltage 0.15 V from the trip point leaves one branch
        undetectable even with an infinite open.
      - examined
-     - The pair's balance voltage is kept within about 50 mV of the forward inverter's trip
-       point with devices well above minimum area.
+     - The balanced pair was built and failed at slow_cold (see the screen change below), so the
+       test pair is now steered by the held state.
      - screen checks that a 1 Gohm open flips each branch before its search. screen_good runs
        30 mismatch samples at every corner.
    * - 8
@@ -127,3 +127,48 @@ Second review
        loads.
      - Still open and pending until the flow is built. The present power run uses the
        synthesised netlist with a clock buffer and estimated wire loads.
+
+Screen change
+-------------
+
+The balanced test pair of the plan was replaced while comp_outlatch was designed. The change was
+then read and simulated by one independent review that had the requirements, the circuit, its
+benches and the design note, and none of the design work. Its runs covered the five corners, slow
+and fast phi_t edges, 8 mismatch seeds at three corners, leakage of the held state at fast_hot,
+and the comparator delay with and without the screen devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A pair balanced at the forward inverter's trip point detects both branches at slow_cold
+       only within about 5 mV of the trip point, and a plain pair lands 80 to 150 mV away at
+       some corner. Searches at slow_cold gave 0.2 to 5.6 Mohm or no detection.
+     - serious
+     - A transmission gate samples qb while phi_t is high, and the held state enables only the
+       test transistor that fights the branch holding the storage node (MTP against the n
+       branch, MTN against the p branch).
+     - screen and screen_good at every corner. The planted fault sampler_takes_q (the sampler
+       fed from q) must fail screen_open_n.
+   * - S2
+     - The held state rose to 1.38 V at tt and 1.57 V at fast_hot during the pulse, from phi_t
+       coupling through the sampler, so the switch under it saw more than 1.32 V.
+     - minor
+     - A 4/1 um MOS hold capacitor on the held node and 0.3 um sampler devices. A hand-run deck
+       of the review's stimulus then gave a peak of 1.21 V at tt and 1.328 V at fast_hot
+       (vdd 1.32 V).
+     - Hand-run only, 8 mV over vdd remains at fast_hot and is on the pending list.
+   * - S3
+     - The specification asks for MTP and MTN with one control inverter whose width ratio sets
+       detection. In the steered design only one of them fights at a time, four devices are
+       added, and the ratio no longer sets either limit.
+     - serious
+     - No circuit fix: the balanced pair has no window at slow_cold. The departure is stated in
+       the README and is on the pending list for a decision on the specification's wording.
+     - None.
