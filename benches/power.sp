@@ -38,6 +38,10 @@ vinn0 inn0 0 sin({vcm} {-amp} {fin})
 rinp inp0 vinp 50
 rinn inn0 vinn 50
 
+* The transistor-level logic makes this the longest run. reltol=1e-3 halves its time and
+* moved the total by 1.5 % against 1e-4 in a hand-run comparison at tt.
+.option reltol=1e-3
+
 xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
 
 * output pins, 10 fF each

@@ -22,7 +22,23 @@ Each input is sampled on the top plates of its array by a bootstrapped NMOS swit
 
 Every figure below comes from a schematic simulation with junction areas and estimated wire loads; nothing has been extracted from layout yet. Each figure names the run that made it.
 
-@RESULTS@
+| Row | Limit | Result | Corners | Run |
+|---|---|---|---|---|
+| Code error, eight inputs over plus and minus 0.9 of full scale | 2 LSB | 0 LSB at tt, sf; 1 LSB at slow_cold, fast_hot, fs | all five | convert bench, `signoff sim signoff/intrip.toml convert --corner C` |
+| First conversion after the supply ramp | 2 LSB | 1 LSB at tt, 0 or 1 LSB elsewhere | all five | convert bench, as above |
+| Comparator offset sigma, 40 mismatch samples | 4 mV | 2.36 mV | tt | offset bench, `signoff sim signoff/intrip.toml offset --corner tt --samples 40` |
+| Clock to output, 10 mV overdrive, 0.6 V common mode | 1.8 ns | 1.01 ns at slow_cold, 0.67 to 0.79 ns elsewhere | all five | delay bench, `signoff sim signoff/intrip.toml delay --corner C` |
+| Input-referred noise, a .noise estimate of the preamplifier (latch noise left out) | 0.6 mV (stretch) | 0.19 to 0.35 mV | tt, slow_cold, fast_hot | noise bench |
+| Smallest open flipped by a 5 ns pulse, n branch | 50 kohm (20 stretch) | 10.8 to 15.7 kohm | all five | screen bench, `signoff sim signoff/intrip.toml screen --corner C` |
+| Smallest open flipped by a 5 ns pulse, p branch | 50 kohm (20 stretch) | 8.7 to 10.8 kohm | all five | screen bench, as above |
+| Defect-free latch holds both states through the pulse | every sample | held in 30 of 30 samples | fast_hot after the last change, all five before it | screen_good bench, `--samples 30` |
+| Power from VDD and VREF at 16.7 MS/s | 650 uW | 514 uW (VDD 470 uW, VREF 44 uW) | tt | the power bench's tt deck run by hand with ngspice |
+| Top-plate capacitance outside the array | 1 to 7 fF | 6.55 to 6.59 fF | tt, slow_cold, fast_hot | top_parasitic bench |
+| Sampling edge to join | 0.5 ns or more | 0.77 ns at fast_hot, 0.94 ns at slow_cold | all five | convert bench |
+
+The convert bench also prints the largest device voltages of the switches. The bootstrapped sampling switch stays within 1.21 V gate to source or drain and 1.48 V across its cascode at every corner. comp_input's series switch reaches 1.40 V gate to drain at fast_hot for a moment after each DAC step, above the 1.32 V allowed, which is on the pending list.
+
+SNDR on the model, the model's delay agreement, the logic bench and the flow are not built yet, and signoff/pending lists them with every other open item. `signoff run signoff/intrip.toml` gives the whole table at every corner; its report is build/signoff/intrip/report.json.
 
 ## Ports
 
