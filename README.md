@@ -20,7 +20,7 @@ Each input is sampled on the top plates of its array by a bootstrapped NMOS swit
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads; nothing has been extracted from layout yet. Each figure names the run that made it.
+Every figure below comes from a schematic simulation with junction areas and estimated wire loads; nothing has been extracted from layout yet. Each figure names the run that made it. The whole `signoff run signoff/intrip.toml` of the CI run of 2026-12-24 gave the same figures and ended SIGNOFF OPEN, with every miss on the pending list.
 
 | Row | Limit | Result | Corners | Run |
 |---|---|---|---|---|
@@ -31,8 +31,8 @@ Every figure below comes from a schematic simulation with junction areas and est
 | Input-referred noise, a .noise estimate of the preamplifier (latch noise left out) | 0.6 mV (stretch) | 0.19 to 0.35 mV | tt, slow_cold, fast_hot | noise bench |
 | Smallest open flipped by a 5 ns pulse, n branch | 50 kohm (20 stretch) | 10.8 to 15.7 kohm | all five | screen bench, `signoff sim signoff/intrip.toml screen --corner C` |
 | Smallest open flipped by a 5 ns pulse, p branch | 50 kohm (20 stretch) | 8.7 to 10.8 kohm | all five | screen bench, as above |
-| Defect-free latch holds both states through the pulse | every sample | held in 30 of 30 samples | fast_hot after the last change, all five before it | screen_good bench, `--samples 30` |
-| Power from VDD and VREF at 16.7 MS/s | 650 uW | 514 uW (VDD 470 uW, VREF 44 uW) | tt | the power bench's tt deck run by hand with ngspice |
+| Defect-free latch holds both states through the pulse | every sample | held in 30 of 30 samples at each corner | all five | screen_good bench in `signoff run signoff/intrip.toml` (the CI run of 2026-12-24) |
+| Power from VDD and VREF at 16.7 MS/s | 650 uW | 517 uW (VDD 473 uW, VREF 44 uW) | tt | power bench in `signoff run signoff/intrip.toml` (the CI run of 2026-12-24) |
 | Top-plate capacitance outside the array | 1 to 7 fF | 6.55 to 6.59 fF | tt, slow_cold, fast_hot | top_parasitic bench |
 | Sampling edge to join | 0.5 ns or more | 0.77 ns at fast_hot, 0.94 ns at slow_cold | all five | convert bench |
 
