@@ -126,7 +126,7 @@ Second review
      - Power is to be simulated on the flow's final netlist with its clock tree and routed wire
        loads.
      - Still open and pending until the flow is built. The present power run uses the
-       synthesised netlist with a clock buffer and estimated wire loads.
+       synthesised netlist with a first-estimate clock tree of six buffers and no wire loads.
 
 Screen change
 -------------
