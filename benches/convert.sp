@@ -2,35 +2,7 @@ intrip convert: eight DC inputs after a supply ramp
 
 .include $ROOT/circuits/sar_adc.spice
 .include $ROOT/benches/sar_ctrl_cosim.spice
-
-* supply ramp, 0.2 ohm of package and 100 pF of on-chip decoupling
-.param tramp=20n
-vsup sup 0 pwl(0 0 {tramp} {vdd})
-rsup sup vdd 0.2
-cdec vdd 0 100p
-
-* reference: 1 ohm to 10 nF on the board, 0.5 ohm of bond wire
-vref0 ref0 0 pwl(0 0 {tramp} {vref})
-rref0 ref0 refb 1
-cref refb 0 10n
-rref refb vref 0.5
-
-* common mode
-vcm0 cm0 0 pwl(0 0 {tramp} {vcm})
-rcm0 cm0 cmb 10
-ccm cmb 0 1n
-rcm cmb vcm 5
-
-* clock, 200 MHz through 50 ohm, rising edges at 2.5 ns + k * 5 ns
-vclk clk0 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
-rclk clk0 clk 50
-
-* reset released in a low clock phase after the ramp, phi_t idle high
-* While reset is low, sample follows the clock, so edges are counted from 37 ns on.
-vrst rst0 0 pwl(0 0 {tramp} 0 36.1n 0 36.3n {vdd})
-rrst rst0 rst_n 1k
-vphi phi0 0 pwl(0 0 {tramp} {vdd})
-rphi phi0 phi_t 1k
+.include $ROOT/benches/converter_rig.spice
 
 * inputs: differential steps between sampling instants, 50 ohm per side
 .param lsb={2*vref/1024}
@@ -50,19 +22,6 @@ rinn inn0 vinn 50
 
 * converter
 xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
-
-* output pins, 10 fF each
-cc9 c9 0 10f
-cc8 c8 0 10f
-cc7 c7 0 10f
-cc6 c6 0 10f
-cc5 c5 0 10f
-cc4 c4 0 10f
-cc3 c3 0 10f
-cc2 c2 0 10f
-cc1 c1 0 10f
-cc0 c0 0 10f
-cvalid valid 0 10f
 
 .control
 save v(vinp) v(vinn) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
@@ -96,6 +55,8 @@ echo "input_cascode_vds_max_v = $&input_vds_cascode"
 * one line per conversion: the input at its sampling edge and the code read 1 ns after valid
 meas tran vdd_end find v(vdd) at=595n
 let half = vdd_end/2
+
+* While reset is low, sample follows the clock, so edges are counted from 37 ns on.
 
 * gap from the sampling edge to join, second frame
 meas tran tsample_edge when v(xadc.sample)=$&half fall=2 td=37n

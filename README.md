@@ -90,7 +90,7 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with its XSPICE code mod
 |---|---|
 | circuits/ | One block a file. cdac_array.spice is written by scripts/gen_cdac.tcl |
 | rtl/ | sar_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks, and the d_cosim view of sar_ctrl |
+| benches/ | ngspice decks, the d_cosim view of sar_ctrl, and the test rig that the convert and power decks share |
 | scripts/ | Code error, screen search, synthesis, array generator and plot, in Tcl |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | Measurement tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
