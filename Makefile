@@ -7,10 +7,17 @@ export PDK := ihp-sg13g2
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/intrip.sim.convert/spec/convert/tt
+CROSSING_BENCHES := comp_input delay screen screen_good cosim_delay top_parasitic convert
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl synth cdac test sim check pending clean
+.PHONY: all deps rtl synth cdac layout test sim check pending clean crossings offset-300 convert-synth-slow
 
-all: rtl synth cdac
+all: rtl synth cdac layout
+
+# Debian packages that the commands below need, shared with CI
+deps:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$(cat packages.txt) > /dev/null
 
 rtl: build/sar_ctrl.vvp
 
@@ -23,6 +30,17 @@ build/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 build/sar_ctrl_gates.spice: rtl/sar_ctrl.sv scripts/synth.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+
+# draw the comparator core into build/layout
+layout: build/layout/comp_core.gds
+
+build/layout/comp_core.gds: layout/core.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null
+
+# picture of the drawn core for the documents
+doc/core_layout.png: build/layout/comp_core.gds scripts/plot_layout.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/plot_layout.tcl < /dev/null
 
 # the committed array netlist must be what its generator writes
 cdac: scripts/gen_cdac.tcl circuits/cdac_array.spice
@@ -38,9 +56,34 @@ sim: all
 	signoff sim signoff/intrip.toml convert --corner tt
 	tclsh scripts/plot_conversion.tcl $(SIM_RUN)/convert_wave.txt doc/convert_tt.png 152 222
 
+# Run the configurations side by side, each logging to its own file, then
+# show the logs in order and fail if either failed.
 check: all test
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@$(MAKE) --no-print-directory pending
+
+# runs outside CI, each recorded in doc/sweeps.md
+SWEEPS := build/sweeps
+SWEEP_CORES ?= 4
+
+crossings: all
+	@for corner in ss_bcs ff_wcs; do \
+	    signoff sim sweeps/sweeps.toml $(CROSSING_BENCHES) --corner $$corner -j $(SWEEP_CORES) --out $(SWEEPS)/crossings-$$corner; done
+	signoff sim signoff/intrip.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.08 -j $(SWEEP_CORES) --out $(SWEEPS)/crossings-ff-low
+	signoff sim signoff/intrip.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85 -j $(SWEEP_CORES) --out $(SWEEPS)/crossings-ss-hot
+	signoff sim signoff/intrip.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=1.32 -j $(SWEEP_CORES) --out $(SWEEPS)/crossings-ss-cold-high
+
+offset-300: all
+	signoff sim signoff/intrip.toml offset --corner tt --samples 300 -j $(SWEEP_CORES) --out $(SWEEPS)/offset-300
+
+convert-synth-slow: all
+	signoff sim sweeps/sweeps.toml convert_synth --corner slow_cold -j $(SWEEP_CORES) --out $(SWEEPS)/convert-synth-slow
 
 pending:
 	@echo "== signoff/pending"

@@ -18,7 +18,8 @@ rinn inn0 vinn 50
 xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
 
 .control
-save v(sup) v(vdd) v(refb) v(vref) v(valid)
+save v(sup) v(vdd) v(refb) v(vref) v(valid) v(xadc.sample) v(xadc.topp) v(xadc.topn)
++ v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 20p 335n 0 100p
 
 * the logic must have run: the fourth valid pulse comes 1.3 ns after 272.5 ns
@@ -39,6 +40,28 @@ let total_uw = vdd_uw + vref_uw
 echo "vdd_uw = $&vdd_uw"
 echo "vref_uw = $&vref_uw"
 echo "total_uw = $&total_uw"
+
+* the codes must match the sine as sampled on the top plates, 0.3 ns after the sampling edge
+let half = vdd_pin / 2
+foreach k 1 2 3 4
+  meas tran tsample when v(xadc.sample)=$&half fall=$k td=37n
+  meas tran tvalid when v(valid)=$&half rise=$k
+  let tread = tvalid + 1n
+  let thold = tsample + 0.3n
+  meas tran vp find v(xadc.topp) at=$&thold
+  meas tran vn find v(xadc.topn) at=$&thold
+  let code = 0
+  let weight = 512
+  foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+    meas tran level find v($bit) at=$&tread
+    if level > half
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  let vd_mv = (vp - vn) * 1000
+  echo "conversion $k vd_mv = $&vd_mv code = $&code"
+end
 .endc
 
 .end

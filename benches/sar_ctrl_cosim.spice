@@ -8,27 +8,44 @@
 + valid vdd vss
 
 * load each input pin with a kit cell
-xin_clk clk_buf clk vdd vss sg13g2_buf_1
+xin_clk clk_root clk vdd vss sg13g2_buf_4
 xin_rst_n rst_n_buf rst_n vdd vss sg13g2_buf_1
 xin_q q_buf q vdd vss sg13g2_buf_1
 xin_phi_t phi_t_buf phi_t vdd vss sg13g2_buf_1
 
+* replica of the clock tree, one leaf of each edge
+* The logic's registers clock from these leaves, so the tree's delay tracks the corner on transistors.
+xclock_inv clk_b clk_root vdd vss sg13g2_inv_1
+xleaf_rise leaf_rise clk_root vdd vss sg13g2_buf_2
+xleaf_fall leaf_fall clk_b vdd vss sg13g2_buf_2
+croot_leaves clk_root vss 5f
+cb_leaves clk_b vss 5f
+crise_sinks leaf_rise vss 33f
+cfall_sinks leaf_fall vss 33f
+
+* toggle flip-flops, one clock-to-output after each edge
+* The model's clock is the exclusive OR of the two, so its registers switch one kit
+* flip-flop delay after the tree, as the synthesised registers do.
+xtoggle_rise mark_rise leaf_rise next_rise rst_n_buf vdd vss sg13g2_dfrbpq_1
+xnext_rise next_rise mark_rise vdd vss sg13g2_inv_1
+xtoggle_fall mark_fall leaf_fall next_fall rst_n_buf vdd vss sg13g2_dfrbpq_1
+xnext_fall next_fall mark_fall vdd vss sg13g2_inv_1
+
 * convert the buffered inputs to events
 * The bridges are referenced to ground, so vss must be the ground node.
-ain [clk_buf rst_n_buf q_buf phi_t_buf] [clk_d rst_n_d q_d phi_t_d] logic_in
+ain [mark_rise mark_fall rst_n_buf q_buf phi_t_buf] [rise_d fall_d rst_n_d q_d phi_t_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-+ rise_delay=0.45n fall_delay=0.45n
++ rise_delay=1p fall_delay=1p
 
 * run the compiled RTL
-* The output delay stands for the slow-corner clock-to-output of the kit's flip-flops.
-acore [clk_d rst_n_d q_d phi_t_d]
+acore [rise_d fall_d rst_n_d q_d phi_t_d]
 + [sample_en_d comp_en_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d
 + dac_p2_d dac_p1_d dac_p0_d dac_n8_d dac_n7_d dac_n6_d dac_n5_d dac_n4_d
 + dac_n3_d dac_n2_d dac_n1_d dac_n0_d code9_d code8_d code7_d code6_d
 + code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
 + logic_core
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"]
-+ delay=0.45n
++ delay=1p
 
 * return the outputs to analog levels
 aout [sample_en_d comp_en_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d
@@ -41,7 +58,7 @@ aout [sample_en_d comp_en_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_
 + code5_a code4_a code3_a code2_a code1_a code0_a valid_a]
 + logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=0.45n t_fall=0.45n
++ t_rise=30p t_fall=30p
 
 * drive each output pin from a kit cell
 xout_sample_en sample_en sample_en_a vdd vss sg13g2_buf_1

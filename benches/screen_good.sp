@@ -19,6 +19,7 @@ XLOAD sar_in q vdd 0 sg13g2_buf_1
 CQ q 0 2f
 
 .control
+set num_threads=1
 tran 10p 40n
 
 * preset every result so that a failed measure is seen
@@ -54,6 +55,21 @@ if measured
 else
   echo "screen_good: a measure failed, no figure"
 end
+
+* take the largest voltage across the held node and every screen device
+* The pairs are the held node against both rails, then gate to source and gate to drain of
+* the control inverter, the sampler, both switches, MTP and MTN. Inner nets go by name,
+* because extraction renumbers the devices.
+let stress_max_v = -10
+foreach pair v(xdut.state) v(vdd)-v(xdut.state) v(phi_t)-v(vdd) v(phi_t) v(phi_t)-v(xdut.phi_tb) v(xdut.phi_tb) v(phi_t)-v(xdut.state) v(phi_t)-v(qb) v(xdut.phi_tb)-v(xdut.state) v(xdut.phi_tb)-v(qb) v(xdut.state)-v(xdut.nq) v(xdut.state)-v(xdut.mp) v(xdut.state)-v(xdut.mn) v(phi_t)-v(xdut.mp) v(xdut.phi_tb)-v(xdut.mn)
+  let stress = vecmax(abs($pair))
+  if stress gt stress_max_v
+    let stress_max_v = stress
+    set stress_pair = $pair
+  end
+end
+echo "screen_good: largest stress across $stress_pair"
+echo "stress_max_v = $&stress_max_v"
 .endc
 
 .end

@@ -7,7 +7,7 @@ XMPI sb sample vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 XMNI sb sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; balanced with MPI
 
 * boot capacitor
-XCB ct cb cap_cmim w=12u l=12u   ; 218 fF, boost above 0.9 V at slow_cold against about 45 fF on ct and g
+XCB ct cb cap_cmim w=15u l=15u   ; 340 fF, boost above 0.95 V at slow_cold against about 45 fF on ct and g
 
 * recharge while off
 XMN1 cb sb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     ; empties cb within the hold phase
@@ -24,6 +24,7 @@ XMP7 x sample vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XMN8 x g cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u        ; keeps MP6 gate at cb once boosted
 XMN9 x sample cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; starts the boost
 XMN10 cb g vin vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; lifts cb to the input
+XMN11 cb sample vin vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; holds cb at the input while g charges, else cb dips 0.4 V below vss
 
 * sampling switch
 XMSW vout g vin vss sg13_lv_nmos w=6.0u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u   ; 0.6 ns tau into 2.1 pF at slow_cold and 1.05 V, shared drain on the top plate

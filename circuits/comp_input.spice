@@ -12,12 +12,12 @@ XMNJ jb join vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u
 XMNR cin sample vcm vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; near threshold at slow_cold, so the PMOS shares the load
 XMPR cin sb vcm vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       ; cin returns from the last decision to VCM within the track phase
 
-* series switch boot capacitor, referred to cin
-XCB ct cb cap_cmim w=6u l=6u   ; 55 fF against about 8 fF on g and ct
+* series switch boot capacitor
+XCB ct cb cap_cmim w=5u l=5u   ; 37 fF against about 6 fF on g and ct, so the boost is 1.1 V at fast_hot and 0.92 V at slow_cold
 
 * recharge while open
 XMN1 cb jb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP3 ct g vdd ct sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u        ; well on ct, off while g is boosted
+XMP3 ct g vdd ct sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u        ; well on ct, off while g is boosted, wide so it feeds g on join and cb stays near ground
 
 * gate discharge
 XMN4 g1 jb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; weaker than MN5
@@ -25,13 +25,18 @@ XMN5 g vdd g1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps
 XMP11 g1 jb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; parks g1 at vdd while on, so MN5 sees under 1.5 V
 
 * boost on join
-XMP6 g x ct ct sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u          ; well on ct
+XMP6 g x ct ct sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u          ; well on ct, wide so g keeps up with ct on fast top-plate steps
 XMP7 x join vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XMN8 x g cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 XMN9 x join cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
-XMN10 cb g cin vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u      ; boot charge drawn from cin, never from the top plate
+
+* refer the boost to the top plate
+* The gate follows the top plate, so a DAC step leaves gate to drain at the boost. Referred to
+* cin, the gate lagged each fast step and the comparator's reset kick by up to 0.4 V at fast_hot.
+* MN10 reaches cb through x, which sits at vdd while open, so MN10 is held off below zero Vgs.
+XMN10 x g top vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum width, 0.1 fF on the top plate
 
 * series switch
-XMSW top g cin vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u      ; about 1.3 kohm, 0.7 fF on the top plate
+XMSW top g cin vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.228p as=0.408p pd=1.96u ps=3.76u   ; about 1.8 kohm at slow_cold, shared drain on the top plate
 
 .ends

@@ -15,7 +15,7 @@ XD3 vss vss vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XD4 vss vss vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; one finger, edge of row 2
 
 * clocked tail
-XT tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; low current for pair gm/Id
+XT tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u   ; low current for pair gm/Id, two fingers so the drain sits on the axis
 
 * reset to vdd
 XRP dip clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; small load, resets well within 2.5 ns

@@ -172,3 +172,124 @@ and the comparator delay with and without the screen devices.
      - No circuit fix: the balanced pair has no window at slow_cold. The departure is stated in
        the README and is on the pending list for a decision on the specification's wording.
      - None.
+
+Review of the first whole converter
+-----------------------------------
+
+A later read took the clean-clone CI run of the whole converter, its convert waveforms at
+slow_cold, tt and fast_hot, and the netlists of the comparator, the sampling network, clock_gen
+and the d_cosim view of sar_ctrl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The screen is no longer the balanced pair of the testable latch.
+     - decided
+     - The steered pair stands. It keeps one pin, one control inverter and two test
+       transistors sized against the branches, and lets the held state choose which one
+       fights, because the balanced pair had a window of about 5 mV at slow_cold.
+     - screen and screen_good at every corner on the extracted comp_outlatch.
+   * - 13
+     - The d_cosim view stacked 0.45 ns on the input bridge, on d_cosim and on the output
+       bridge's edge: 1.31 ns from the clock pin to the DAC at tt, against one clock tree
+       and one flip-flop in the synthesised logic, and a residue of about 0.35 LSB at the
+       second strobe at slow_cold.
+     - serious
+     - The view carries the clock tree on kit cells, and the model's clock is rebuilt from
+       two kit flip-flops that toggle on the tree's edges, so the path tracks the corner on
+       transistors. The bridges and d_cosim keep 1 ps each.
+     - logic_delay (the synthesised logic on transistors) and cosim_delay (the view) give the
+       clock-pin-to-DAC delay at every corner. The row dac_settle holds the comparator input
+       at each strobe within 0.25 LSB of its settled value at every corner. The converter
+       with the synthesised logic at slow_cold is recorded in doc/sweeps.md.
+   * - 14
+     - comp_input's series switch reached 1.40 V gate to drain at fast_hot after each DAC
+       step. A print of every device later also found bootstrap_switch's boot capacitor
+       dipping 0.4 V below vss at the start of tracking (1.58 V on MN9 at tt).
+     - serious
+     - comp_input was mended at the cause (design note on the series switch stress), and
+       bootstrap_switch holds the boot capacitor's bottom plate at the input from the
+       first moment of tracking (design note on the turn-on droop).
+     - The rows boot_gate, input_gate (every device, at most 1.32 V) and boot_cascode,
+       input_cascode (at most 1.5 V) from convert at every corner, and screen_stress from
+       screen_good at every corner.
+   * - 15
+     - On a fresh machine the README's `make sim` stopped at gnuplot and `make check` needed
+       tcllib, which only .ci/run installed.
+     - minor
+     - packages.txt lists the Debian packages. `make deps` and .ci/run both install that list,
+       and the README starts with it.
+     - The clean-clone CI run with an empty HOME. `make sim` itself was not run on a fresh
+       machine.
+   * - 16
+     - The power bench gave a figure without checking that the converter converted.
+     - minor
+     - The power deck reads each code and the sine as held on the top plates after the
+       sampling edge, and the code-error script compares them.
+     - The row power_codes, at most 2 LSB at tt.
+
+Review of the plan for the drawn core, the model and the flow
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Once a cell is drawn, a fault that patches only its schematic is no longer simulated.
+     - serious
+     - The fault sampler_takes_q patches the layout script and the schematic of comp_outlatch
+       together and is rebuilt by ``make layout``. The layout fault preamp_drain_track is a
+       slip in the layout script alone.
+     - faults in signoff/intrip.toml (screen_open_n) and signoff/core.toml (lvs). The fault
+       that must move a figure of the model is built with the model and is pending.
+   * - 18
+     - A model with an ideal sampler leaves out the nonlinearity that moves most between
+       corners.
+     - serious
+     - The model bench will simulate bootstrap_switch with its load and comp_input on a short
+       tone at its corner.
+     - sndr. Pending with the model.
+   * - 19
+     - Small overdrives applied from 0 V decide the wrong way or shorten the delay at one
+       polarity.
+     - serious
+     - The model bench finds the trip point to 10 uV and applies each overdrive around it in
+       both polarities.
+     - model_delay. Pending with the model.
+   * - 20
+     - A correct sar_ctrl fails the ideal code against a model with mismatch, noise and offset.
+     - serious
+     - The logic bench runs the model in an ideal mode.
+     - logic_bench. Pending with the logic bench.
+   * - 21
+     - Extraction, the model and the flow push CI past 30 minutes if the configurations run
+       one after the other.
+     - serious
+     - ``make check`` runs signoff/intrip.toml and signoff/core.toml side by side. The
+       whole-converter screen runs will be one CI row at slow_cold and a recorded make target.
+     - The timed clean-clone CI run in the closing note of each landing.
+
+Departures
+----------
+
+The specification asks for a script of the project's own that measures two of the kit's rules,
+the latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the
+wide-line spacing of Metal1 to TopMetal2. That script is not written. signoff's DRC runs the
+kit's own KLayout deck on every drawn cell, and that deck holds LU.b in its latch-up table and
+the wide-line rules (M1.e, Mn.e and TM2.e) in its metal tables. The project writes no check
+that signoff makes. Every N+ area of the core lies within a few um of a substrate tie, and a
+scan of the flattened core's metal rectangles found none wider than 0.3 um, so neither rule is
+approached.

@@ -3,14 +3,21 @@
 `timescale 1ps / 1ps
 
 module sar_ctrl_cosim (
-    input  logic [3:0]  inputs,
+    input  logic [4:0]  inputs,
     output logic [30:0] outputs
 );
+
+    logic clk;
+
+    // rebuild the clock from the two toggle flip-flops
+    // Each toggles one flip-flop delay after its own clock edge, so their
+    // exclusive OR rises and falls with the synthesised registers' outputs.
+    assign clk = inputs[4] ^ inputs[3];
 
     // keep one vector each way, in the subcircuit's pin order
     // The shim maps the first XSPICE node of a port list onto the vector's top bit.
     sar_ctrl core (
-        .clk       (inputs[3]),
+        .clk       (clk),
         .rst_n     (inputs[2]),
         .q         (inputs[1]),
         .phi_t     (inputs[0]),

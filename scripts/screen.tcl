@@ -192,6 +192,33 @@ proc screen::series_group {transistors start kind stops} {
     return $group
 }
 
+# follow channels from a set of nodes through inner nodes that drive no gate
+proc screen::series_reach {transistors nodes rails} {
+    set gates {}
+    foreach device $transistors {
+        lappend gates [terminal $device gate]
+    }
+    set reached {}
+    set frontier $nodes
+    while {[llength $frontier] > 0} {
+        set node [lindex $frontier 0]
+        set frontier [lrange $frontier 1 end]
+        if {$node in $rails || $node in $reached} {
+            continue
+        }
+        lappend reached $node
+        if {$node in $gates} {
+            continue
+        }
+        foreach device $transistors {
+            if {$node in [channel $device]} {
+                lappend frontier [other_end $device $node]
+            }
+        }
+    }
+    return $reached
+}
+
 # find the storage node and both branches of the clocked feedback inverter
 proc screen::find_branches {cell_data} {
     lassign [dict get $cell_data ports] outp outn phi_t q qb vdd vss
@@ -204,16 +231,16 @@ proc screen::find_branches {cell_data} {
         error "no control inverter on $phi_t"
     }
 
-    # take the node that both test transistors reach
+    # take the node that both test transistors reach, directly or through a series switch
     set up_nodes {}
     set down_nodes {}
     foreach device $transistors {
         set gate [terminal $device gate]
         if {[dict get $device kind] eq "p" && $gate eq $phi_t} {
-            lappend up_nodes {*}[channel $device]
+            lappend up_nodes {*}[series_reach $transistors [channel $device] $rails]
         }
         if {[dict get $device kind] eq "n" && $gate in $enables} {
-            lappend down_nodes {*}[channel $device]
+            lappend down_nodes {*}[series_reach $transistors [channel $device] $rails]
         }
     }
     set storage {}

@@ -52,6 +52,22 @@ test "screen finds renamed branches and both fingers" {
     same [dict get $found p] x3
 }
 
+test "screen reaches the storage node through the switches of the test transistors" {
+    set found [screen_branches screen_latch_switched.spice]
+    same [dict get $found storage] a_20_7
+    same [dict get $found forward] q
+    same [dict get $found n] x4
+    same [dict get $found p] x3
+}
+
+test "screen leaves the switches of the test transistors out of the open" {
+    set text [screen::insert_open [screen_case screen_latch_switched.spice] comp_outlatch p 20e3]
+    same [screen_open_line $text] "rscreen_open a_20_7 screen_open 20000"
+    same [screen_nodes $text x3] {a_31_2 q screen_open vdd}
+    same [screen_nodes $text x16] {a_9_9 a_70_1 a_20_7 vdd}
+    same [screen_nodes $text x18] {a_20_7 a_70_1 a_80_3 vss}
+}
+
 test "screen fails where no feedback branch exists" {
     fails {screen_branches screen_latch_nobranch.spice} "*no n branch*"
 }

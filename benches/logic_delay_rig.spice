@@ -1,0 +1,70 @@
+* logic delay rig: clock, reset, q and the DAC drivers as the pins' load
+
+VDD vdd 0 {vdd}
+VREF vref 0 {vref}
+
+* clock through 50 ohm, falling edges at k * 5 ns
+VCLK clk0 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+RCLK clk0 clk 50
+
+* reset released in a low phase, q held high, phi_t idle
+VRST rst0 0 pwl(0 0 6.1n 0 6.3n {vdd})
+RRST rst0 rst_n 1k
+VQ q0 0 {vdd}
+RQ q0 q 1k
+VPHI phi0 0 {vdd}
+RPHI phi0 phi_t 1k
+
+XCTL clk rst_n q phi_t sample_en comp_en dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_ctrl
+
+* DAC drivers and arrays, as in the converter
+XDRP dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 cdac_driver
+XDRN dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 cdac_driver
+XARP topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 cdac_array
+XARN topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 cdac_array
+RTOPP topp vcm0 10k
+RTOPN topn vcm0 10k
+VCM vcm0 0 {vcm}
+
+* enable pins loaded as by clock_gen
+CSE sample_en 0 5f
+CCE comp_en 0 5f
+
+.csparam half = {vdd/2}
+
+.control
+set num_threads=1
+save v(clk) v(sample_en) v(dp8) v(dp7) v(dp6) v(dn7) v(dn6)
+tran 20p 21.5n
+
+* falling edges at 15 ns and 20 ns step the DAC, the rising edge at 12.5 ns drops sample_en
+let broken = 0
+meas tran t_fall1 when v(clk)=$&half fall=1 td=14n
+meas tran t_fall2 when v(clk)=$&half fall=1 td=19n
+meas tran t_rise when v(clk)=$&half rise=1 td=12n
+meas tran t_p8 when v(dp8)=$&half fall=1 td=14n
+meas tran t_p7 when v(dp7)=$&half rise=1 td=14n
+meas tran t_n7 when v(dn7)=$&half rise=1 td=14n
+meas tran t_p7b when v(dp7)=$&half fall=1 td=19n
+meas tran t_p6 when v(dp6)=$&half rise=1 td=19n
+meas tran t_n6 when v(dn6)=$&half rise=1 td=19n
+meas tran t_en when v(sample_en)=$&half fall=1 td=12n
+let d = vector(6)
+let d[0] = t_p8 - t_fall1
+let d[1] = t_p7 - t_fall1
+let d[2] = t_n7 - t_fall1
+let d[3] = t_p7b - t_fall2
+let d[4] = t_p6 - t_fall2
+let d[5] = t_n6 - t_fall2
+let dmax = vecmax(d) * 1e9
+let dmin = vecmin(d) * 1e9
+let en = (t_en - t_rise) * 1e9
+if dmin gt 0 and dmax lt 5 and en gt 0 and en lt 5
+  echo "dac_delay_ns = $&dmax"
+  echo "dac_delay_min_ns = $&dmin"
+  echo "enable_delay_ns = $&en"
+else
+  echo "logic_delay: a DAC or enable edge is missing"
+end
+.endc
