@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/intrip.sim.convert/spec/convert/tt
-CROSSING_BENCHES := comp_input delay screen screen_good cosim_delay top_parasitic convert
+CROSSING_BENCHES := comp_input delay screen cosim_delay top_parasitic settle convert
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all deps rtl synth cdac layout test sim check pending clean crossings offset-300 convert-synth-slow

@@ -173,6 +173,23 @@ let input_cascode = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.g1)))
 let input_cascode_n = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.g1)))
 let boot_cascode_max = (boot_cascode + boot_cascode_n + abs(boot_cascode - boot_cascode_n)) / 2
 let input_cascode_max = (input_cascode + input_cascode_n + abs(input_cascode - input_cascode_n)) / 2
+* name every device term above 1.32 V in the log, by its place in the lists above
+let k = 0
+while k < length(boot_gate)
+  let term = boot_gate[k]
+  if term gt 1.32
+    echo "switch stress: bootstrap_switch term $&k at $&term V"
+  end
+  let k = k + 1
+end
+let k = 0
+while k < length(input_gate)
+  let term = input_gate[k]
+  if term gt 1.32
+    echo "switch stress: comp_input term $&k at $&term V"
+  end
+  let k = k + 1
+end
 echo "boot_gate_v = $&boot_gate_max"
 echo "boot_cascode_v = $&boot_cascode_max"
 echo "input_gate_v = $&input_gate_max"

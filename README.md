@@ -67,7 +67,7 @@ SNDR on the model, the model's delay agreement, the logic bench and the flow are
 
 ## Open-defect screen
 
-The output latch holds each decision through its clocked feedback inverter. Two long test transistors, MTP from vdd and MTN to vss, act on the feedback inverter's output node while phi_t is low. A transmission gate samples qb while phi_t is high, and that held state enables only the test transistor that fights the branch now holding the node: MTP against the n branch when q is 1, MTN against the p branch when q is 0. A defective latch flips during the 5 ns pulse, and a good one holds. The steered pair is the design. It keeps the testable latch's elements (one pin, one control inverter, two test transistors whose sizes against the branch set the detection limit), and the held state chooses which of the two fights. The balanced pair of the paper was built first and was dropped because its balance voltage must sit within about 5 mV of the forward inverter's trip point at slow_cold, where the two thresholds take nearly the whole supply, and no sizing held it there at every corner. The design note "Screen: a balanced test pair has no window at slow_cold" gives the runs behind this choice.
+The output latch holds each decision through its clocked feedback inverter. Two test transistors, MTP from vdd and MTN to vss, act on the feedback inverter's output node through a switch each while phi_t is low. A transmission gate samples qb while phi_t is high, and that held state enables only the test transistor that fights the branch now holding the node: MTP against the n branch when q is 1, MTN against the p branch when q is 0. A defective latch flips during the 5 ns pulse, and a good one holds. The steered pair is the design. It keeps the testable latch's elements (one pin, one control inverter, two test transistors whose sizes against the branch set the detection limit), and the held state chooses which of the two fights. The balanced pair of the paper was built first and was dropped because its balance voltage must sit within about 5 mV of the forward inverter's trip point at slow_cold, where the two thresholds take nearly the whole supply, and no sizing held it there at every corner. The design note "Screen: a balanced test pair has no window at slow_cold" gives the runs behind this choice.
 
 A tester screens a part in two frames. The load frame converts an input at least 30 mV beyond full scale differentially, so that every decision, including the last, is the same for any good part, and its code must be 1023 (q held at 1, the n branch tested) or 0 (q held at 0, the p branch tested); any other code voids the screen. In the next frame phi_t is driven low for exactly one clock period, from the rising edge of T0 to the rising edge of T1, and the held state is read back as code[0]. The screen frame in sar_ctrl is not built yet, so today the screen is simulated on comp_outlatch alone.
 
