@@ -2,7 +2,8 @@ intrip comp_input series resistance and 1 LSB settling into the comparator
 
 .include $ROOT/circuits/comparator.spice
 
-.param rprobe = 100k
+.param rprobe_on = 100k
+.param rprobe = {rprobe_on}
 .param tjoin = 10.8n
 .param tprobe = 13n
 .param tprobe_end = 18n
@@ -67,6 +68,7 @@ cinn inn 0 2.1p
 xcomparator cin inn clkc clkcb phi_t q qb vdd 0 comparator
 
 .csparam lsb = {2*vref/1024}
+.csparam probe_ohm = {rprobe_on}
 .csparam half_ref = {vref/2}
 .csparam t_probe_read = {tprobe_end - 0.2n}
 .csparam t_before = {tstep - 0.1n}
@@ -87,7 +89,7 @@ let v_probe = -10
 meas tran v_cin find v(cin) at=$&t_probe_read
 meas tran v_top find v(top) at=$&t_probe_read
 meas tran v_probe find v(probe0) at=$&t_probe_read
-let current = (v_probe - v_cin) / 100e3
+let current = (v_probe - v_cin) / probe_ohm
 let drop = v_cin - v_top
 echo "comp_input: probe $&current A, drop $&drop V"
 if v_cin gt -5 and v_top gt -5 and v_probe gt -5 and current gt 1e-6 and drop gt 0
@@ -114,7 +116,7 @@ meas tran top_final find v(top) at=$&t_final
 let step_lsb = (top_final - top_before) / lsb
 let cin_step_lsb = (cin_final - cin_before) / lsb
 echo "comp_input: top step $&step_lsb LSB, cin step $&cin_step_lsb LSB"
-if t_dac gt 0 and cin_before gt -5 and cin_final gt -5 and step_lsb gt 0.7 and step_lsb lt 1.3
+if t_dac gt 0 and cin_before gt -5 and cin_final gt -5 and step_lsb gt 0.7 and step_lsb lt 1.3 and cin_step_lsb gt 0.7
   let error_lsb = abs(v(cin) - cin_final) / lsb
   let t_settled = -1
   meas tran t_settled when error_lsb=0.1 fall=last

@@ -36,7 +36,7 @@ wrdata convert_wave.txt v(clk) v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.t
 * device voltages in the sampling and input switches
 * Every device keeps abs(Vgs) and abs(Vgd) within 1.32 V. The cascodes MN5 may see 1.5 V from drain to source.
 let boot_gate = vector(56)
-let input_gate = vector(68)
+let input_gate = vector(72)
 * bootstrap_switch p, gate to source and gate to drain of each device
 let boot_gate[0] = vecmax(abs(v(xadc.sample) - v(vdd)))
 let boot_gate[1] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sb)))
@@ -126,45 +126,49 @@ let input_gate[26] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.cb)))
 let input_gate[27] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.x)))
 let input_gate[28] = vecmax(abs(v(xadc.join) - v(xadc.xinp.cb)))
 let input_gate[29] = vecmax(abs(v(xadc.join) - v(xadc.xinp.x)))
-let input_gate[30] = vecmax(abs(v(xadc.xinp.g) - v(xadc.cinp)))
-let input_gate[31] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.cb)))
+let input_gate[30] = vecmax(abs(v(xadc.xinp.g) - v(xadc.topp)))
+let input_gate[31] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.x)))
 let input_gate[32] = vecmax(abs(v(xadc.xinp.g) - v(xadc.cinp)))
-let input_gate[33] = vecmax(abs(v(xadc.xinp.g) - v(xadc.topp)))
+let input_gate[33] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.x)))
+let input_gate[34] = vecmax(abs(v(xadc.xinp.g) - v(xadc.cinp)))
+let input_gate[35] = vecmax(abs(v(xadc.xinp.g) - v(xadc.topp)))
 * comp_input n
-let input_gate[34] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let input_gate[35] = vecmax(abs(v(xadc.sample) - v(xadc.xinn.sb)))
-let input_gate[36] = vecmax(abs(v(xadc.sample)))
+let input_gate[36] = vecmax(abs(v(xadc.sample) - v(vdd)))
 let input_gate[37] = vecmax(abs(v(xadc.sample) - v(xadc.xinn.sb)))
-let input_gate[38] = vecmax(abs(v(xadc.join) - v(vdd)))
-let input_gate[39] = vecmax(abs(v(xadc.join) - v(xadc.xinn.jb)))
-let input_gate[40] = vecmax(abs(v(xadc.join)))
+let input_gate[38] = vecmax(abs(v(xadc.sample)))
+let input_gate[39] = vecmax(abs(v(xadc.sample) - v(xadc.xinn.sb)))
+let input_gate[40] = vecmax(abs(v(xadc.join) - v(vdd)))
 let input_gate[41] = vecmax(abs(v(xadc.join) - v(xadc.xinn.jb)))
-let input_gate[42] = vecmax(abs(v(xadc.sample) - v(vcm)))
-let input_gate[43] = vecmax(abs(v(xadc.sample) - v(xadc.cinn)))
-let input_gate[44] = vecmax(abs(v(xadc.xinn.sb) - v(vcm)))
-let input_gate[45] = vecmax(abs(v(xadc.xinn.sb) - v(xadc.cinn)))
-let input_gate[46] = vecmax(abs(v(xadc.xinn.jb)))
-let input_gate[47] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.cb)))
-let input_gate[48] = vecmax(abs(v(xadc.xinn.g) - v(vdd)))
-let input_gate[49] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.ct)))
-let input_gate[50] = vecmax(abs(v(xadc.xinn.jb)))
-let input_gate[51] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.g1)))
-let input_gate[52] = vecmax(abs(v(vdd) - v(xadc.xinn.g1)))
-let input_gate[53] = vecmax(abs(v(vdd) - v(xadc.xinn.g)))
-let input_gate[54] = vecmax(abs(v(xadc.xinn.jb) - v(vdd)))
-let input_gate[55] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.g1)))
-let input_gate[56] = vecmax(abs(v(xadc.xinn.x) - v(xadc.xinn.ct)))
-let input_gate[57] = vecmax(abs(v(xadc.xinn.x) - v(xadc.xinn.g)))
-let input_gate[58] = vecmax(abs(v(xadc.join) - v(vdd)))
-let input_gate[59] = vecmax(abs(v(xadc.join) - v(xadc.xinn.x)))
-let input_gate[60] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.cb)))
-let input_gate[61] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
-let input_gate[62] = vecmax(abs(v(xadc.join) - v(xadc.xinn.cb)))
-let input_gate[63] = vecmax(abs(v(xadc.join) - v(xadc.xinn.x)))
-let input_gate[64] = vecmax(abs(v(xadc.xinn.g) - v(xadc.cinn)))
-let input_gate[65] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.cb)))
-let input_gate[66] = vecmax(abs(v(xadc.xinn.g) - v(xadc.cinn)))
-let input_gate[67] = vecmax(abs(v(xadc.xinn.g) - v(xadc.topn)))
+let input_gate[42] = vecmax(abs(v(xadc.join)))
+let input_gate[43] = vecmax(abs(v(xadc.join) - v(xadc.xinn.jb)))
+let input_gate[44] = vecmax(abs(v(xadc.sample) - v(vcm)))
+let input_gate[45] = vecmax(abs(v(xadc.sample) - v(xadc.cinn)))
+let input_gate[46] = vecmax(abs(v(xadc.xinn.sb) - v(vcm)))
+let input_gate[47] = vecmax(abs(v(xadc.xinn.sb) - v(xadc.cinn)))
+let input_gate[48] = vecmax(abs(v(xadc.xinn.jb)))
+let input_gate[49] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.cb)))
+let input_gate[50] = vecmax(abs(v(xadc.xinn.g) - v(vdd)))
+let input_gate[51] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.ct)))
+let input_gate[52] = vecmax(abs(v(xadc.xinn.jb)))
+let input_gate[53] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.g1)))
+let input_gate[54] = vecmax(abs(v(vdd) - v(xadc.xinn.g1)))
+let input_gate[55] = vecmax(abs(v(vdd) - v(xadc.xinn.g)))
+let input_gate[56] = vecmax(abs(v(xadc.xinn.jb) - v(vdd)))
+let input_gate[57] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.g1)))
+let input_gate[58] = vecmax(abs(v(xadc.xinn.x) - v(xadc.xinn.ct)))
+let input_gate[59] = vecmax(abs(v(xadc.xinn.x) - v(xadc.xinn.g)))
+let input_gate[60] = vecmax(abs(v(xadc.join) - v(vdd)))
+let input_gate[61] = vecmax(abs(v(xadc.join) - v(xadc.xinn.x)))
+let input_gate[62] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.cb)))
+let input_gate[63] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
+let input_gate[64] = vecmax(abs(v(xadc.join) - v(xadc.xinn.cb)))
+let input_gate[65] = vecmax(abs(v(xadc.join) - v(xadc.xinn.x)))
+let input_gate[66] = vecmax(abs(v(xadc.xinn.g) - v(xadc.topn)))
+let input_gate[67] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
+let input_gate[68] = vecmax(abs(v(xadc.xinn.g) - v(xadc.cinn)))
+let input_gate[69] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
+let input_gate[70] = vecmax(abs(v(xadc.xinn.g) - v(xadc.cinn)))
+let input_gate[71] = vecmax(abs(v(xadc.xinn.g) - v(xadc.topn)))
 let boot_gate_max = vecmax(boot_gate)
 let input_gate_max = vecmax(input_gate)
 let boot_cascode = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.g1)))

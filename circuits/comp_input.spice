@@ -13,7 +13,7 @@ XMNR cin sample vcm vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.
 XMPR cin sb vcm vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       ; cin returns from the last decision to VCM within the track phase
 
 * series switch boot capacitor
-XCB ct cb cap_cmim w=5u l=5u   ; 37 fF against about 6 fF on g and ct, so the boost is 1.1 V at fast_hot and 0.92 V at slow_cold
+XCB ct cb cap_cmim w=5u l=5u   ; 37 fF, so the boost is 1.07 V at fast_hot and 0.89 V at slow_cold
 
 * recharge while open
 XMN1 cb jb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -31,12 +31,13 @@ XMN8 x g cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1
 XMN9 x join cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 
 * refer the boost to the top plate
-* The gate follows the top plate, so a DAC step leaves gate to drain at the boost. Referred to
-* cin, the gate lagged each fast step and the comparator's reset kick by up to 0.4 V at fast_hot.
-* MN10 reaches cb through x, which sits at vdd while open, so MN10 is held off below zero Vgs.
+* The gate follows the top plate, so a fast DAC step leaves gate to drain at the boost. Referred
+* to cin alone, the gate lagged each step and the comparator's reset kick by up to 0.4 V at fast_hot.
+* Both paths reach cb through x, which sits at vdd while open, so neither leaks when off.
 XMN10 x g top vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; minimum width, 0.1 fF on the top plate
+XMN12 x g cin vss sg13_lv_nmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u    ; slow pull toward cin, so the gate rides the long reset kick at slow_cold but not a 0.1 ns step
 
 * series switch
-XMSW top g cin vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.228p as=0.408p pd=1.96u ps=3.76u   ; about 1.8 kohm at slow_cold, shared drain on the top plate
+XMSW top g cin vss sg13_lv_nmos w=1.4u l=0.13u ng=2 ad=0.266p as=0.476p pd=2.16u ps=4.16u   ; about 1.6 kohm at slow_cold, shared drain on the top plate
 
 .ends

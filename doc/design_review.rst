@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by three independent reads that had only the
-requirements and the plan, and a second read later added three cases. The table keeps each
+requirements and the plan, a second read later added three cases, and two later reads covered the
+first whole converter and the plan for the drawn core, the model and the flow. The table keeps each
 failing case, its severity, the fix that the design carries, and the test or run that covers it.
 A run named here is a signoff bench unless it says otherwise. Where nothing covers a case yet,
 the case is on the pending list, signoff/pending.
@@ -27,7 +28,7 @@ Plan review
        sampling. The array has no dummy unit, so the top-plate parasitic outside the array is
        the extra unit, 4 fF within 3 fF.
      - convert at every corner, inputs up to 0.9 of full scale. The top-plate capacitance
-       outside the array is measured by ``make top-parasitic`` (an AC run of the sampling
+       outside the array is measured by the top_parasitic bench (an AC run of the sampling
        switch, comp_input and the lead estimate).
    * - 2
      - comp_input joining on the sampling edge lets the comparator capacitance track and lets
@@ -41,19 +42,23 @@ Plan review
      - serious
      - The series switch is a bootstrapped 1 um NMOS with its boot capacitor on the comparator
        side.
-     - convert at slow_cold. A separate comp_input bench is not built yet (pending).
+     - convert at slow_cold, and the comp_input bench at every corner: the rows input_ron
+       (at most 2 kohm at 0.6 V) and input_settle (a 1 LSB step into cin within 0.1 LSB in
+       0.25 ns), also at the crossings in doc/sweeps.md.
    * - 4
      - The logic's delay sets the DAC edge, and d_cosim's 1 ns default output delay hides or
        worsens it.
      - serious
      - The decision period is budgeted 0.9 ns for the logic and predriver, 2.0 ns for DAC
-       settling and 2.3 ns for the comparator. d_cosim and every bridge are set to 0.45 ns.
-     - convert at slow_cold. The synthesised logic at slow_cold is not run yet (pending).
+       settling and 2.3 ns for the comparator. The d_cosim view carries the clock tree on kit
+       cells (finding 13 below).
+     - logic_dac_delay and cosim_dac_delay (at most 0.9 ns) and dac_settle at every corner;
+       the converter with the synthesised logic at slow_cold in doc/sweeps.md.
    * - 5
      - A 3.5 mV offset budget lies inside the error of a 40-sample sigma.
      - serious
      - Input pair at L of 0.5 um or more and W L of 7.6 um2 or more per side, 2.8 mV budget.
-     - offset with 40 samples. The 300-sample record is not run yet (pending).
+     - offset with 40 samples on the extracted core; the 300-sample record in doc/sweeps.md.
    * - 6
      - q is no pin and a random phi_t pulse misses the held state, so the screen can't be read
        through the converter.
@@ -73,7 +78,8 @@ Plan review
      - minor
      - abs(Vgs) and abs(Vgd) at most 1.32 V, abs(Vds) at most 1.5 V, gate to bulk above 1.32 V
        only while the channel is on.
-     - convert prints the largest switch voltages of bootstrap_switch and comp_input.
+     - The rows boot_gate, boot_cascode, input_gate and input_cascode from convert at every
+       corner, over every device of both blocks.
    * - 9
      - The logic needs about 320 uW, against 180 uW budgeted.
      - minor
@@ -110,7 +116,7 @@ Second review
      - Each unit's top-plate stub runs over its own bottom-plate strip, so that part scales with
        the weights. The rest is estimated from a dimensioned floorplan in the generator of
        cdac_array (a 25 um lead and the outer fringe, 1.75 fF).
-     - ``make top-parasitic`` and convert at every corner. The estimate stands until the array is
+     - The top_parasitic bench and convert at every corner. The estimate stands until the array is
        drawn, which this design does not plan.
    * - 2
      - A load input exactly at full scale leaves the output latch in the wrong state for about
@@ -163,15 +169,17 @@ and the comparator delay with and without the screen devices.
      - A 4/1 um MOS hold capacitor on the held node and 0.3 um sampler devices. A hand-run deck
        of the review's stimulus then gave a peak of 1.21 V at tt and 1.328 V at fast_hot
        (vdd 1.32 V).
-     - Hand-run only, 8 mV over vdd remains at fast_hot and is on the pending list.
+     - The row screen_stress from screen_good at every corner. The held state now stays within
+       3 mV of the rails, but the sampler sees qb swing past a rail on each write, and the row
+       misses at fast_hot (pending).
    * - S3
      - The specification asks for MTP and MTN with one control inverter whose width ratio sets
        detection. In the steered design only one of them fights at a time, four devices are
        added, and the ratio no longer sets either limit.
      - serious
-     - No circuit fix: the balanced pair has no window at slow_cold. The departure is stated in
-       the README and is on the pending list for a decision on the specification's wording.
-     - None.
+     - No circuit fix: the balanced pair has no window at slow_cold. The steered pair was then
+       decided as the design (finding 12), and the README's screen section says why.
+     - screen and screen_good at every corner on the extracted comp_outlatch.
 
 Review of the first whole converter
 -----------------------------------

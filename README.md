@@ -71,16 +71,36 @@ The output latch holds each decision through its clocked feedback inverter. Two 
 
 A tester screens a part in two frames. The load frame converts an input at least 30 mV beyond full scale differentially, so that every decision, including the last, is the same for any good part, and its code must be 1023 (q held at 1, the n branch tested) or 0 (q held at 0, the p branch tested); any other code voids the screen. In the next frame phi_t is driven low for exactly one clock period, from the rising edge of T0 to the rising edge of T1, and the held state is read back as code[0]. The screen frame in sar_ctrl is not built yet, so today the screen is simulated on comp_outlatch alone.
 
+## Layout
+
+The comparator core is drawn: comp_preamp, comp_latch and comp_outlatch, by one Magic Tcl script (layout/core.tcl) that places the kit's sg13_lv device generators by hand and types every wire. The preamplifier's input pair is the schematic's cross-quad (row 1: D A B D, row 2: D B A D) with its row-end dummies, and inp and inn have equal lengths, vias and crossings. The latch is drawn mirror-alike about its axis with matched routing of outp and outn. In the output latch the two write paths cross symmetrically, and each branch of the clocked feedback inverter reaches the storage node on a wire of its own, so an open in either branch is a wire. Substrate and well ties run along every row. Every port is labelled on metal in each cell's top. The top cell comp_core stacks the latch 0.3 um above the preamplifier and the output latch 0.5 um above the latch. The wires between the three cells are not drawn; circuits/comparator.spice carries them as estimates sized from that placement.
+
+![Drawn comparator core](doc/core_layout.png)
+
+Every bench that holds the comparator simulates the cells extracted from this layout (capacitance only). signoff/core.toml holds the core to the kit's KLayout DRC, to an LVS match against the schematics, and to the delay row on the extracted core at every corner.
+
+The specification asks for a script of the project's own that measures the latch-up rule LU.b and the wide-line spacing rules. It is not written, because signoff's DRC runs the kit's deck, which holds both rules, and the project writes no check that signoff makes. doc/design_review.rst states this departure.
+
 ## Using it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with its XSPICE code models and d_cosim's ivlng, Icarus Verilog 13, Yosys with read_slang, tclsh with tcllib, gnuplot, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with its XSPICE code models and d_cosim's ivlng, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, and `signoff`, the project's sign-off tool, which judges every figure against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, and is not signed off.
+
+The Debian packages that the commands below need (make, tclsh with tcllib, gnuplot for `make sim`, netpbm for the layout picture) are listed in packages.txt. Install them first, as root:
+
+```
+make deps
+```
+
+CI installs the same list.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds sar_ctrl for d_cosim, synthesises it onto sg13g2_stdcell as a SPICE netlist and checks that circuits/cdac_array.spice is what scripts/gen_cdac.tcl writes |
+| `make` | Builds sar_ctrl for d_cosim, synthesises it onto sg13g2_stdcell as a SPICE netlist, draws the comparator core into build/layout and checks that circuits/cdac_array.spice is what scripts/gen_cdac.tcl writes |
 | `make sim` | Runs the whole converter at tt, prints its codes and plots one conversion to doc/convert_tt.png |
 | `make test` | Runs the measurement tests (code error, open insertion and search) |
-| `make check` | The tests, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make check` | The tests, then `signoff run` on signoff/intrip.toml and signoff/core.toml side by side, then the pending list |
+| `make crossings`, `make offset-300`, `make convert-synth-slow` | The runs outside CI that doc/sweeps.md records |
+| `make doc/core_layout.png` | The picture of the drawn core, from build/layout |
 
 `make check` is the test command that CI runs (.ci/run). The benches are plain ngspice decks in benches/, and the screen search is scripts/screen.tcl. While designing, run one bench at one corner, for example `signoff sim signoff/intrip.toml convert --corner tt`.
 
@@ -91,7 +111,9 @@ You need the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45 with its XSPICE code mod
 | circuits/ | One block a file. cdac_array.spice is written by scripts/gen_cdac.tcl |
 | rtl/ | sar_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks, the d_cosim view of sar_ctrl, and the test rig that the convert and power decks share |
-| scripts/ | Code error, screen search, synthesis, array generator and plot, in Tcl |
-| signoff/ | The configuration, the locked limits and the pending list |
+| scripts/ | Code error, screen search, synthesis, array generator and plots, in Tcl |
+| layout/ | The Magic Tcl script that draws comp_preamp, comp_latch and comp_outlatch from the kit's device generators |
+| signoff/ | The two configurations, the locked limits and the pending list |
+| sweeps/ | The configuration of the runs outside CI (passives against transistors, the synthesised logic) |
 | tests/ | Measurement tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | The design review table and the design notes of failures met on the way |
+| doc/ | The design review table, the record of the runs outside CI, and the design notes of failures met on the way |

@@ -14,3 +14,21 @@ These runs are too long for CI or sit at corners that the locked rows do not nam
 
 
 The mean of 1.3 mV is the core's systematic offset at tt, about 0.7 LSB.
+
+## Crossings of the ranges
+
+`make crossings` runs each block's shortest bench at five crossings that the locked corners do not reach: ss transistors with bcs passives (ss_bcs, 1.08 V, -40 C) and ff transistors with wcs passives (ff_wcs, 1.32 V, 85 C), both defined in sweeps/sweeps.toml; fast and hot at the low supply (fast_hot at 1.08 V); slow at the hot end (slow_cold at 85 C); and slow and cold at the high supply (slow_cold at 1.32 V). The comparator benches simulate the extracted core. Run on 2026-12-25; the limits are the rows of signoff/intrip.limits.toml and the project's own rows of signoff/intrip.toml.
+
+| Figure (limit) | ss_bcs | ff_wcs | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| delay (1.8 ns) | 1.18 | 0.74 | 0.92 | 1.30 | 0.86 |
+| screen_open_n (50 kohm) | 12.6 | 4.8 | 7.0 | 12.6 | 7.8 |
+| screen_open_p (50 kohm) | 10.8 | 5.3 | 7.4 | 11.3 | 5.9 |
+| top_parasitic (1 to 7 fF) | 6.75 | 6.70 | 6.70 | 6.77 | 6.75 |
+| dac_settle (0.25 LSB) | 0.071 | 0.008 | 0.041 | 0.093 | 0.030 |
+| input_ron (2000 ohm) | 1878 | 696 | 1144 | 1493 | 741 |
+| input_settle (0.25 ns) | 0.177 | 0.130 | 0.128 | 0.209 | 0.204 |
+
+Every figure in the table is met. A first pass of these benches ran while comp_input was still being changed and gave 2227 ohm for input_ron at ss_bcs, above its row. The comp_input rows and top_parasitic above were run again on the committed comp_input (series switch of 1.4 um with MN12) with the same commands; the delay, screen and dac_settle figures are from the first pass, whose comp_input had a 1.2 um series switch and no MN12.
+
+The first pass of `make crossings` ran beside the full signoff run on a loaded machine, and convert timed out at its 20-minute limit at all five crossings. convert was then run again at each crossing alone:
