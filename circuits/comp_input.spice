@@ -17,7 +17,7 @@ XCB ct cb cap_cmim w=5u l=5u   ; 37 fF, so the boost is 1.07 V at fast_hot and 0
 
 * recharge while open
 XMN1 cb jb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP3 ct g vdd ct sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u        ; well on ct, off while g is boosted, wide so it feeds g on join and cb stays near ground
+XMP3 ct g vdd ct sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u        ; well on ct, off while g is boosted, wide so it feeds g on join and cb stays near ground
 
 * gate discharge
 XMN4 g1 jb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; weaker than MN5

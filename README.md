@@ -20,25 +20,39 @@ Each input is sampled on the top plates of its array by a bootstrapped NMOS swit
 
 ## Results
 
-Every figure below comes from a schematic simulation with junction areas and estimated wire loads; nothing has been extracted from layout yet. Each figure names the run that made it. The whole `signoff run signoff/intrip.toml` of the CI run of 2026-12-24 gave the same figures and ended SIGNOFF OPEN, with every miss on the pending list.
+The comparator rows come from the core as drawn: comp_preamp, comp_latch and comp_outlatch extracted by Magic from `make layout`, capacitance only. Every other block is a schematic with junction areas and estimated wire loads, and the wires between the three core cells are estimates. Every figure comes from "the CI run": the clean-clone `bash .ci/run` of 2026-12-25, whose `signoff run signoff/intrip.toml` ended SIGNOFF OPEN with every miss on the pending list, and whose `signoff run signoff/core.toml` ended SIGNOFF PASS. Rows named after `make` targets come from those runs outside CI, in doc/sweeps.md.
 
-| Row | Limit | Result | Corners | Run |
-|---|---|---|---|---|
-| Code error, eight inputs over plus and minus 0.9 of full scale | 2 LSB | 0 LSB at tt, sf; 1 LSB at slow_cold, fast_hot, fs | all five | convert bench, `signoff sim signoff/intrip.toml convert --corner C` |
-| First conversion after the supply ramp | 2 LSB | 1 LSB at tt, 0 or 1 LSB elsewhere | all five | convert bench, as above |
-| Comparator offset sigma, 40 mismatch samples | 4 mV | 2.36 mV | tt | offset bench, `signoff sim signoff/intrip.toml offset --corner tt --samples 40` |
-| Clock to output, 10 mV overdrive, 0.6 V common mode | 1.8 ns | 1.01 ns at slow_cold, 0.67 to 0.79 ns elsewhere | all five | delay bench, `signoff sim signoff/intrip.toml delay --corner C` |
-| Input-referred noise, a .noise estimate of the preamplifier (latch noise left out) | 0.6 mV (stretch) | 0.19 to 0.35 mV | tt, slow_cold, fast_hot | noise bench |
-| Smallest open flipped by a 5 ns pulse, n branch | 50 kohm (20 stretch) | 10.8 to 15.7 kohm | all five | screen bench, `signoff sim signoff/intrip.toml screen --corner C` |
-| Smallest open flipped by a 5 ns pulse, p branch | 50 kohm (20 stretch) | 8.7 to 10.8 kohm | all five | screen bench, as above |
-| Defect-free latch holds both states through the pulse | every sample | held in 30 of 30 samples at each corner | all five | screen_good bench in `signoff run signoff/intrip.toml` (the CI run of 2026-12-24) |
-| Power from VDD and VREF at 16.7 MS/s | 650 uW | 517 uW (VDD 473 uW, VREF 44 uW) | tt | power bench in `signoff run signoff/intrip.toml` (the CI run of 2026-12-24) |
-| Top-plate capacitance outside the array | 1 to 7 fF | 6.55 to 6.59 fF | tt, slow_cold, fast_hot | top_parasitic bench |
-| Sampling edge to join | 0.5 ns or more | 0.77 ns at fast_hot, 0.94 ns at slow_cold | all five | convert bench |
+| Row | Limit | Result | Corners | From | Run |
+|---|---|---|---|---|---|
+| Code error, eight inputs over plus and minus 0.9 of full scale | 2 LSB | 1 LSB at slow_cold and sf, 2 LSB at tt, fast_hot and fs | all five | schematic with the extracted core | the CI run |
+| First conversion after the supply ramp | 2 LSB | 0 or 1 LSB | all five | schematic with the extracted core | the CI run |
+| Comparator offset sigma, 40 mismatch samples | 4 mV | 2.03 mV | tt | extracted core | the CI run |
+| Comparator offset sigma, 300 mismatch samples | 4 mV | 2.35 mV (mean 1.30 mV) | tt | extracted core | `make offset-300`, doc/sweeps.md |
+| Clock to output, 10 mV overdrive, 0.6 V common mode | 1.8 ns | 1.18 ns at slow_cold, 0.74 to 0.90 ns elsewhere | all five | extracted core | the CI run, both configurations |
+| Input-referred noise, a .noise estimate of the preamplifier (latch noise left out) | 0.6 mV (stretch) | 0.18 to 0.32 mV | all five | extracted core | the CI run |
+| Smallest open flipped by a 5 ns pulse, n branch | 50 kohm (20 stretch) | 4.8 to 12.6 kohm | all five | extracted comp_outlatch | the CI run |
+| Smallest open flipped by a 5 ns pulse, p branch | 50 kohm (20 stretch) | 5.3 to 10.8 kohm | all five | extracted comp_outlatch | the CI run |
+| Defect-free latch holds both states through the pulse | every sample | held in 30 of 30 samples at each corner | all five | extracted comp_outlatch | the CI run |
+| Power from VDD and VREF at 16.7 MS/s | 650 uW | 524 uW | tt | schematic, logic as kit cells, extracted core | the CI run |
+| Codes of the power run against the sine held on the top plates | 2 LSB | 2 LSB | tt | as power | the CI run |
+| Top-plate capacitance outside the array | 1 to 7 fF | 6.70 to 6.75 fF | all five | schematic | the CI run |
+| Sampling edge to join | 0.5 ns or more | 0.77 ns at fast_hot, 0.94 ns at slow_cold | all five | schematic | the CI run |
+| DAC settling at each strobe, against the settled value | 0.25 LSB | 0.051 LSB at slow_cold, 0.009 to 0.016 LSB elsewhere | all five | schematic with the extracted core as load | the CI run |
+| Clock pin to DAC pin, synthesised sar_ctrl on kit cells | 0.9 ns | 0.70 ns at slow_cold, 0.32 ns at fast_hot, 0.43 to 0.47 ns at tt, sf and fs | all five | kit cells | the CI run |
+| Clock pin to DAC pin, the d_cosim view | 0.9 ns | 0.78 ns at slow_cold, 0.35 ns at fast_hot, 0.48 to 0.51 ns at tt, sf and fs | all five | kit cells and d_cosim | the CI run |
+| comp_input series switch at 0.6 V | 2 kohm | 1.58 kohm at slow_cold, 0.74 to 0.98 kohm elsewhere | all five | schematic | the CI run |
+| 1 LSB step into cin, to 0.1 LSB | 0.25 ns | 0.20 ns at slow_cold, 0.12 to 0.17 ns elsewhere | all five | schematic | the CI run |
+| Every device of bootstrap_switch, gate to source or drain | 1.32 V | **missed**: 1.62 V at fast_hot, 1.47 to 1.52 V at tt, sf and fs, 1.33 V at slow_cold | all five | schematic | the CI run |
+| bootstrap_switch cascode, drain to source | 1.5 V | 1.48 V at slow_cold, 1.37 to 1.46 V elsewhere | all five | schematic | the CI run |
+| Every device of comp_input, gate to source or drain | 1.32 V | **missed** at fast_hot (1.36 V) and sf (1.33 V); 1.29 to 1.31 V elsewhere | all five | schematic | the CI run |
+| comp_input cascode, drain to source | 1.5 V | 1.15 to 1.21 V | all five | schematic | the CI run |
+| The screen's held state and devices | 1.32 V | **missed** at fast_hot (1.35 V); 1.18 V at slow_cold, 1.24 V at tt, sf and fs | all five | extracted comp_outlatch | the CI run |
 
-The convert bench also prints the largest device voltages of the switches. The bootstrapped sampling switch stays within 1.21 V gate to source or drain and 1.48 V across its cascode at every corner. comp_input's series switch reaches 1.40 V gate to drain at fast_hot for a moment after each DAC step, above the 1.32 V allowed, which is on the pending list.
+signoff/core.toml passes as a whole (SIGNOFF PASS): zero DRC errors on the kit's deck, an LVS match for the three cells, the delay row above at every corner, and its planted fault caught.
 
-SNDR on the model, the model's delay agreement, the logic bench and the flow are not built yet, and signoff/pending lists them with every other open item. `signoff run signoff/intrip.toml` gives the whole table at every corner; its report is build/signoff/intrip/report.json.
+The code error is 1 to 2 LSB, against 0 to 1 LSB on the first whole converter. Since then the core has been extracted (its systematic offset is 1.3 mV, about 0.7 LSB, in the 300-sample record), the d_cosim view and both switches have changed, and their shares have not been separated yet.
+
+The rows that miss are on the pending list, each with its reason: the device voltages at fast_hot, where the supply is itself 1.32 V and the local inverters' outputs swing tens of mV past a rail on every edge, the bootstrap switch's MP3 at its turn-off, and the screen's sampler. SNDR on the model, the model's delay agreement, the logic bench and the flow are not built yet and are listed there too. The runs outside CI (the crossings, 300 offset samples and the converter with the synthesised logic at slow_cold) are in doc/sweeps.md.
 
 ## Ports
 

@@ -32,3 +32,19 @@ The mean of 1.3 mV is the core's systematic offset at tt, about 0.7 LSB.
 Every figure in the table is met. A first pass of these benches ran while comp_input was still being changed and gave 2227 ohm for input_ron at ss_bcs, above its row. The comp_input rows and top_parasitic above were run again on the committed comp_input (series switch of 1.4 um with MN12) with the same commands; the delay, screen and dac_settle figures are from the first pass, whose comp_input had a 1.2 um series switch and no MN12.
 
 The first pass of `make crossings` ran beside the full signoff run on a loaded machine, and convert timed out at its 20-minute limit at all five crossings. convert was then run again at each crossing alone:
+
+| Figure (limit) | ss_bcs | ff_wcs | ff, 1.08 V, 85 C | ss, 1.08 V, 85 C | ss, 1.32 V, -40 C |
+|---|---|---|---|---|---|
+| convert, worst code error (2 LSB) | 1 | 2 | 2 | 1 | 1 |
+| startup (2 LSB) | 0 | 0 | 0 | 0 | 0 |
+| join_gap (0.5 ns) | 0.94 | 0.77 | 0.97 | 1.24 | 0.68 |
+| boot_gate (1.32 V) | **1.33** | **1.63** | **1.34** | **1.35** | **1.65** |
+| boot_cascode (1.5 V) | 1.45 | 1.40 | 1.32 | 1.42 | **1.56** |
+| input_gate (1.32 V) | 1.27 | **1.36** | 1.21 | 1.23 | **1.49** |
+| input_cascode (1.5 V) | 1.15 | 1.19 | 1.08 | 1.15 | 1.30 |
+
+The converter converts within 2 LSB at every crossing. The device voltages miss where they miss at the locked corners, and worst at ss transistors with the high supply and the cold end, where the bootstrap cascode also passes its 1.5 V (1.56 V). These are on the pending list with the rows boot_gate, boot_cascode (crossing-boot-cascode) and input_gate; none was mended in this record.
+
+## The converter with the synthesised logic at slow_cold
+
+`make convert-synth-slow` runs the convert bench with sar_ctrl synthesised onto sg13g2_stdcell transistors in place of the d_cosim view, at slow_cold. A first run at reltol=1e-4 had not finished after 70 minutes and was stopped. The run at reltol=1e-3, started at 03:22 on 2026-12-25 beside the crossings and the CI run, had still not finished at 04:50 when this record was written, so there are no codes and no clock-to-DAC delay from it yet. The clock-to-DAC delay of the synthesised logic at slow_cold is known from the logic_delay bench instead: 0.70 ns from the falling clock edge to the last DAC pin edge (the CI run). The item stays on the pending list (synthesised-slow).

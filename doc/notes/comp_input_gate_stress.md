@@ -10,15 +10,17 @@ The boost is now referred mainly to the top plate. MN10 connects the top plate t
 
 A top-plate reference alone failed at slow_cold. There the comparator's reset kick is 0.35 V and lasts about 0.3 ns, and a gate that ignores cin gives MSW too little drive to take the kick away. cin reached 1.38 V in the convert bench, which put 1.38 V across MNR's gate and drain. MN12, a 0.15 um by 0.4 um device from x to cin, pulls the reference slowly toward cin. It follows the long kick at slow_cold but not a 0.1 ns DAC step.
 
-CB is 5 um square (37 fF), so the boost is 1.07 V at fast_hot and 0.89 V at slow_cold. MSW is 1.4 um in two fingers with the drain shared on the top plate, MP6 is 1 um so the gate keeps up with ct on fast steps, and MP3 is 1.5 um (see the note on the join dip).
+CB is 5 um square (37 fF), so the boost is 1.07 V at fast_hot and 0.89 V at slow_cold. MSW is 1.4 um in two fingers with the drain shared on the top plate, MP6 is 1 um so the gate keeps up with ct on fast steps, and MP3 is 2 um (see the note on the join dip).
 
 ## Results
 
 | Figure | Before | After |
 |---|---|---|
-| MSW gate to drain, convert bench, fast_hot | 1.55 V | 1.29 V |
-| MSW gate to source, convert bench, fast_hot | 1.25 V | 1.15 V |
-| Largest cin, convert bench, slow_cold | 1.21 V | 1.30 V |
+| MSW gate to drain, convert bench, fast_hot | 1.55 V | 1.30 V |
+| MSW gate to source, convert bench, fast_hot | 1.25 V | 1.14 V |
+| Largest cin, convert bench, slow_cold | 1.21 V | 1.315 V |
 | Top-plate capacitance outside the array, top_parasitic bench | 6.55 to 6.59 fF | 6.70 to 6.75 fF |
-| Resistance at 0.6 V, comp_input bench, slow_cold | 1.52 kohm | 1.58 kohm |
+| Resistance at 0.6 V, comp_input bench, slow_cold | 1.52 kohm | 1.63 kohm |
 | 1 LSB settling into cin to 0.1 LSB, comp_input bench, slow_cold | 0.19 ns | 0.19 ns |
+
+The committed circuit adds MN12, a long (0.4 um) minimum-width NMOS from x to cin gated by g, which pulls the gate toward cin slowly, so that it rides the comparator's long reset kick at slow_cold but not a 0.1 ns DAC step, and widens MSW to 1.4 um. The CI run of 2026-12-25 gives a series resistance of 1.58 kohm at slow_cold, a 1 LSB step into cin in 0.20 ns, and 6.70 to 6.75 fF of top-plate capacitance outside the array. The largest voltage across any comp_input device is 1.29 to 1.31 V at tt, slow_cold and fs, but still 1.33 V at sf and 1.36 V at fast_hot (input_gate, on the pending list).
