@@ -20,10 +20,8 @@ module sar_ctrl (
 
     logic [3:0] period;
     logic [9:0] decisions;
-
-    // phi_t is taken in but stays unused until the screen frame is built.
-    logic unused_phi_t;
-    assign unused_phi_t = phi_t;
+    logic       screen;
+    logic       screened;
 
     // count periods T0 to T11 on the rising edge
     // Reset parks the counter in T0, so the first frame after reset tracks and converts.
@@ -38,7 +36,7 @@ module sar_ctrl (
             sample_en <= (period == LAST) || (period == 4'd0);
             valid     <= (period == LAST);
             if (period == LAST)
-                code <= decisions;
+                code <= screen ? {9'b0, screened} : decisions;
         end
     end
 
@@ -50,14 +48,27 @@ module sar_ctrl (
             dac_p     <= DAC_RESET;
             dac_n     <= DAC_RESET;
             decisions <= '0;
+            screen    <= 1'b0;
+            screened  <= 1'b0;
         end else begin
-            comp_en <= (period >= 4'd1) && (period <= 4'd10);
+            comp_en <= (period >= 4'd1) && (period <= 4'd10) && !screen;
+
+            // take a screen request in the middle of T0
+            // The tester holds phi_t low from T0 to T1. A pulse at any other
+            // time never reaches the logic, so it cannot disturb a conversion.
+            if (period == 4'd0)
+                screen <= !phi_t;
+
+            // keep the screened state from the middle of T1
+            if (period == 4'd1 && screen)
+                screened <= q;
+
             if (period == LAST) begin
                 // dac_n still holds decisions 1 to 9 at this edge
                 decisions <= {dac_n, q};
                 dac_p     <= DAC_RESET;
                 dac_n     <= DAC_RESET;
-            end else if (period >= 4'd2) begin
+            end else if (period >= 4'd2 && !screen) begin
                 dac_p[4'd10 - period] <= ~q;
                 dac_n[4'd10 - period] <= q;
                 if (period <= 4'd9) begin
