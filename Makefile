@@ -10,9 +10,9 @@ SIM_RUN := build/signoff/intrip.sim.convert/spec/convert/tt
 CROSSING_BENCHES := comp_input delay screen cosim_delay top_parasitic settle convert
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps rtl synth cdac layout test sim check pending clean crossings offset-300 convert-synth-slow
+.PHONY: all deps rtl flow cdac layout test sim check pending clean crossings offset-300 screen-frame-corners convert-synth-slow
 
-all: rtl synth cdac layout
+all: rtl flow cdac layout
 
 # Debian packages that the commands below need, shared with CI
 deps:
@@ -21,15 +21,20 @@ deps:
 
 rtl: build/sar_ctrl.vvp
 
-synth: build/sar_ctrl_gates.spice
-
 build/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s sar_ctrl_cosim -o $@ rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 
-build/sar_ctrl_gates.spice: rtl/sar_ctrl.sv scripts/synth.tcl
-	mkdir -p build
-	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+# sar_ctrl through the OpenROAD flow, and its routed netlist for the converter benches
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+flow: build/flow/sar_ctrl_routed.spice
+
+build/flow/sar_ctrl_routed.spice: rtl/sar_ctrl.sv $(wildcard flow/*) scripts/flow.tcl scripts/routed_netlist.tcl
+	mkdir -p build/flow
+	tclsh scripts/flow.tcl build/flow
+	tclsh scripts/routed_netlist.tcl build/flow $@
 
 # draw the comparator core into build/layout
 layout: build/layout/comp_core.gds
@@ -81,6 +86,11 @@ crossings: all
 
 offset-300: all
 	signoff sim signoff/intrip.toml offset --corner tt --samples 300 -j $(SWEEP_CORES) --out $(SWEEPS)/offset-300
+
+# whole-converter screen frame at the corners that CI leaves out
+screen-frame-corners: all
+	@for corner in tt sf fs; do \
+	    signoff sim signoff/intrip.toml screen_frame --corner $$corner --out $(SWEEPS)/screen-frame-$$corner; done
 
 convert-synth-slow: all
 	signoff sim sweeps/sweeps.toml convert_synth --corner slow_cold -j $(SWEEP_CORES) --out $(SWEEPS)/convert-synth-slow

@@ -25,7 +25,7 @@ save v(vinp) v(vinn) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(
 + v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn)
 + v(xadc.xswp.g) v(xadc.xswp.g1) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswn.g) v(xadc.xswn.g1)
 + v(xadc.xinp.g) v(xadc.xinp.g1) v(xadc.xinn.g) v(xadc.xinn.g1) v(vcm) v(xadc.dp7) v(xadc.xctl.clk_root)
-+ v(xadc.xswp.sb) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswp.x) v(xadc.xswn.sb) v(xadc.xswn.ct) v(xadc.xswn.cb) v(xadc.xswn.x)
++ v(xadc.xswp.sb) v(xadc.xswp.sbj) v(xadc.xswn.sbj) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswp.x) v(xadc.xswn.sb) v(xadc.xswn.ct) v(xadc.xswn.cb) v(xadc.xswn.x)
 + v(xadc.xinp.sb) v(xadc.xinp.jb) v(xadc.xinp.ct) v(xadc.xinp.cb) v(xadc.xinp.x)
 + v(xadc.xinn.sb) v(xadc.xinn.jb) v(xadc.xinn.ct) v(xadc.xinn.cb) v(xadc.xinn.x)
 tran 10p 600n 0 100p
@@ -35,66 +35,72 @@ wrdata convert_wave.txt v(clk) v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.t
 
 * device voltages in the sampling and input switches
 * Every device keeps abs(Vgs) and abs(Vgd) within 1.32 V. The cascodes MN5 may see 1.5 V from drain to source.
-let boot_gate = vector(56)
+let boot_gate = vector(60)
 let input_gate = vector(72)
 * bootstrap_switch p, gate to source and gate to drain of each device
+* MPI, MNI, MPJ, MNJ, MN1, MP3, MN4, MN5, MP11, MP6, MP7, MN8, MN9, MN10, MSW
 let boot_gate[0] = vecmax(abs(v(xadc.sample) - v(vdd)))
 let boot_gate[1] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sb)))
 let boot_gate[2] = vecmax(abs(v(xadc.sample)))
 let boot_gate[3] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sb)))
-let boot_gate[4] = vecmax(abs(v(xadc.xswp.sb)))
-let boot_gate[5] = vecmax(abs(v(xadc.xswp.sb) - v(xadc.xswp.cb)))
-let boot_gate[6] = vecmax(abs(v(xadc.xswp.g) - v(vdd)))
-let boot_gate[7] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.ct)))
-let boot_gate[8] = vecmax(abs(v(xadc.xswp.sb)))
-let boot_gate[9] = vecmax(abs(v(xadc.xswp.sb) - v(xadc.xswp.g1)))
-let boot_gate[10] = vecmax(abs(v(vdd) - v(xadc.xswp.g1)))
-let boot_gate[11] = vecmax(abs(v(vdd) - v(xadc.xswp.g)))
-let boot_gate[12] = vecmax(abs(v(xadc.xswp.sb) - v(vdd)))
+let boot_gate[4] = vecmax(abs(v(xadc.sample) - v(vdd)))
+let boot_gate[5] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sbj)))
+let boot_gate[6] = vecmax(abs(v(xadc.sample)))
+let boot_gate[7] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sbj)))
+let boot_gate[8] = vecmax(abs(v(xadc.xswp.sbj)))
+let boot_gate[9] = vecmax(abs(v(xadc.xswp.sbj) - v(xadc.xswp.cb)))
+let boot_gate[10] = vecmax(abs(v(xadc.xswp.g) - v(vdd)))
+let boot_gate[11] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.ct)))
+let boot_gate[12] = vecmax(abs(v(xadc.xswp.sb)))
 let boot_gate[13] = vecmax(abs(v(xadc.xswp.sb) - v(xadc.xswp.g1)))
-let boot_gate[14] = vecmax(abs(v(xadc.xswp.x) - v(xadc.xswp.ct)))
-let boot_gate[15] = vecmax(abs(v(xadc.xswp.x) - v(xadc.xswp.g)))
-let boot_gate[16] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[17] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.x)))
-let boot_gate[18] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.cb)))
-let boot_gate[19] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.x)))
-let boot_gate[20] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.cb)))
+let boot_gate[14] = vecmax(abs(v(vdd) - v(xadc.xswp.g1)))
+let boot_gate[15] = vecmax(abs(v(vdd) - v(xadc.xswp.g)))
+let boot_gate[16] = vecmax(abs(v(xadc.xswp.sb) - v(vdd)))
+let boot_gate[17] = vecmax(abs(v(xadc.xswp.sb) - v(xadc.xswp.g1)))
+let boot_gate[18] = vecmax(abs(v(xadc.xswp.x) - v(xadc.xswp.ct)))
+let boot_gate[19] = vecmax(abs(v(xadc.xswp.x) - v(xadc.xswp.g)))
+let boot_gate[20] = vecmax(abs(v(xadc.sample) - v(vdd)))
 let boot_gate[21] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.x)))
-let boot_gate[22] = vecmax(abs(v(xadc.xswp.g) - v(vinp)))
-let boot_gate[23] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.cb)))
-let boot_gate[24] = vecmax(abs(v(xadc.sample) - v(vinp)))
-let boot_gate[25] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.cb)))
+let boot_gate[22] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.cb)))
+let boot_gate[23] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.x)))
+let boot_gate[24] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.cb)))
+let boot_gate[25] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.x)))
 let boot_gate[26] = vecmax(abs(v(xadc.xswp.g) - v(vinp)))
-let boot_gate[27] = vecmax(abs(v(xadc.xswp.g) - v(xadc.topp)))
+let boot_gate[27] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.cb)))
+let boot_gate[28] = vecmax(abs(v(xadc.xswp.g) - v(vinp)))
+let boot_gate[29] = vecmax(abs(v(xadc.xswp.g) - v(xadc.topp)))
 * bootstrap_switch n, gate to source and gate to drain of each device
-let boot_gate[28] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[29] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sb)))
-let boot_gate[30] = vecmax(abs(v(xadc.sample)))
+* MPI, MNI, MPJ, MNJ, MN1, MP3, MN4, MN5, MP11, MP6, MP7, MN8, MN9, MN10, MSW
+let boot_gate[30] = vecmax(abs(v(xadc.sample) - v(vdd)))
 let boot_gate[31] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sb)))
-let boot_gate[32] = vecmax(abs(v(xadc.xswn.sb)))
-let boot_gate[33] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.cb)))
-let boot_gate[34] = vecmax(abs(v(xadc.xswn.g) - v(vdd)))
-let boot_gate[35] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.ct)))
-let boot_gate[36] = vecmax(abs(v(xadc.xswn.sb)))
-let boot_gate[37] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.g1)))
-let boot_gate[38] = vecmax(abs(v(vdd) - v(xadc.xswn.g1)))
-let boot_gate[39] = vecmax(abs(v(vdd) - v(xadc.xswn.g)))
-let boot_gate[40] = vecmax(abs(v(xadc.xswn.sb) - v(vdd)))
-let boot_gate[41] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.g1)))
-let boot_gate[42] = vecmax(abs(v(xadc.xswn.x) - v(xadc.xswn.ct)))
-let boot_gate[43] = vecmax(abs(v(xadc.xswn.x) - v(xadc.xswn.g)))
-let boot_gate[44] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[45] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.x)))
-let boot_gate[46] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.cb)))
-let boot_gate[47] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.x)))
-let boot_gate[48] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.cb)))
-let boot_gate[49] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.x)))
-let boot_gate[50] = vecmax(abs(v(xadc.xswn.g) - v(vinn)))
-let boot_gate[51] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.cb)))
-let boot_gate[52] = vecmax(abs(v(xadc.sample) - v(vinn)))
-let boot_gate[53] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.cb)))
-let boot_gate[54] = vecmax(abs(v(xadc.xswn.g) - v(vinn)))
-let boot_gate[55] = vecmax(abs(v(xadc.xswn.g) - v(xadc.topn)))
+let boot_gate[32] = vecmax(abs(v(xadc.sample)))
+let boot_gate[33] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sb)))
+let boot_gate[34] = vecmax(abs(v(xadc.sample) - v(vdd)))
+let boot_gate[35] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sbj)))
+let boot_gate[36] = vecmax(abs(v(xadc.sample)))
+let boot_gate[37] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sbj)))
+let boot_gate[38] = vecmax(abs(v(xadc.xswn.sbj)))
+let boot_gate[39] = vecmax(abs(v(xadc.xswn.sbj) - v(xadc.xswn.cb)))
+let boot_gate[40] = vecmax(abs(v(xadc.xswn.g) - v(vdd)))
+let boot_gate[41] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.ct)))
+let boot_gate[42] = vecmax(abs(v(xadc.xswn.sb)))
+let boot_gate[43] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.g1)))
+let boot_gate[44] = vecmax(abs(v(vdd) - v(xadc.xswn.g1)))
+let boot_gate[45] = vecmax(abs(v(vdd) - v(xadc.xswn.g)))
+let boot_gate[46] = vecmax(abs(v(xadc.xswn.sb) - v(vdd)))
+let boot_gate[47] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.g1)))
+let boot_gate[48] = vecmax(abs(v(xadc.xswn.x) - v(xadc.xswn.ct)))
+let boot_gate[49] = vecmax(abs(v(xadc.xswn.x) - v(xadc.xswn.g)))
+let boot_gate[50] = vecmax(abs(v(xadc.sample) - v(vdd)))
+let boot_gate[51] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.x)))
+let boot_gate[52] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.cb)))
+let boot_gate[53] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.x)))
+let boot_gate[54] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.cb)))
+let boot_gate[55] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.x)))
+let boot_gate[56] = vecmax(abs(v(xadc.xswn.g) - v(vinn)))
+let boot_gate[57] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.cb)))
+let boot_gate[58] = vecmax(abs(v(xadc.xswn.g) - v(vinn)))
+let boot_gate[59] = vecmax(abs(v(xadc.xswn.g) - v(xadc.topn)))
 * comp_input p
 let input_gate[0] = vecmax(abs(v(xadc.sample) - v(vdd)))
 let input_gate[1] = vecmax(abs(v(xadc.sample) - v(xadc.xinp.sb)))

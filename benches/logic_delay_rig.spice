@@ -39,7 +39,6 @@ save v(clk) v(sample_en) v(dp8) v(dp7) v(dp6) v(dn7) v(dn6)
 tran 20p 21.5n
 
 * falling edges at 15 ns and 20 ns step the DAC, the rising edge at 12.5 ns drops sample_en
-let broken = 0
 meas tran t_fall1 when v(clk)=$&half fall=1 td=14n
 meas tran t_fall2 when v(clk)=$&half fall=1 td=19n
 meas tran t_rise when v(clk)=$&half rise=1 td=12n

@@ -1,7 +1,7 @@
-intrip power: near-Nyquist sine at 16.7 MS/s with the logic as kit cells
+intrip power: near-Nyquist sine at 16.7 MS/s with the routed logic on kit cells
 
 .include $ROOT/circuits/sar_adc.spice
-.include $ROOT/build/sar_ctrl_gates.spice
+.include $ROOT/build/flow/sar_ctrl_routed.spice
 .include $ROOT/benches/converter_rig.spice
 
 * -1 dBFS sine at 31/64 of the sample rate, 50 ohm per side
@@ -14,6 +14,12 @@ rinn inn0 vinn 50
 * The transistor-level logic makes this the longest run. reltol=1e-3 halves its time and
 * moved the total by 1.5 % against 1e-4 in a hand-run comparison at tt.
 .option reltol=1e-3
+
+* Nodes that only leakage holds (between off devices in the cells' stacks) fall
+* below ngspice's default pivot threshold at slow_cold, and the ordering chosen
+* around them multiplies the matrix fill-in. A lower pivtol keeps the ordering
+* of the other corners (design note on kit cell speed at slow_cold).
+.option pivtol=1e-20
 
 xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
 

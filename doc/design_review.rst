@@ -64,7 +64,11 @@ Plan review
        through the converter.
      - serious
      - A screen frame in sar_ctrl returns the held state as code[0].
-     - Not built yet: the screen frame and its logic bench are pending.
+     - The logic bench (logic_bench) covers the screen frame from both states, with a good
+       and a defective model latch, and a phi_t pulse in each period of a conversion. The
+       screen_frame bench runs the whole converter with a 50 kohm open in each branch of the
+       extracted comp_outlatch and with none, a CI row at slow_cold and `make
+       screen-frame-corners` at tt, sf and fs (doc/sweeps.md).
    * - 7
      - With one pair of fighters, a balance voltage 0.15 V from the trip point leaves one branch
        undetectable even with an infinite open.
@@ -124,15 +128,16 @@ Second review
      - serious
      - The screen's load frame uses an input at least 30 mV beyond full scale differentially,
        and the screen result counts only if the load frame returned code 1023 or 0.
-     - Not built yet: the rule is part of the screen frame's description, which is pending.
+     - screen_frame loads at 30 mV beyond full scale and fails its run when a load frame
+       returns another code. The logic bench loads the same way.
    * - 3
      - The power bench leaves out the clock tree and routed wires, which can take the whole
        margin.
      - serious
      - Power is to be simulated on the flow's final netlist with its clock tree and routed wire
        loads.
-     - Still open and pending until the flow is built. The present power run uses the
-       synthesised netlist with a first-estimate clock tree of six buffers and no wire loads.
+     - power simulates the flow's final netlist of sar_ctrl, with its clock tree and one
+       capacitor for each net's routed wire capacitance, which ``make`` builds before signoff.
 
 Screen change
 -------------
@@ -261,33 +266,39 @@ Review of the plan for the drawn core, the model and the flow
      - The fault sampler_takes_q patches the layout script and the schematic of comp_outlatch
        together and is rebuilt by ``make layout``. The layout fault preamp_drain_track is a
        slip in the layout script alone.
-     - faults in signoff/intrip.toml (screen_open_n) and signoff/core.toml (lvs). The fault
-       that must move a figure of the model is built with the model and is pending.
+     - faults in signoff/intrip.toml (screen_open_n) and signoff/core.toml (lvs). The model's
+       fault, boot_cap_small, gives bootstrap_switch a 5 um boot capacitor (comp_input's size),
+       a schematic block that the model bench simulates, and must fail sndr.
    * - 18
      - A model with an ideal sampler leaves out the nonlinearity that moves most between
        corners.
      - serious
-     - The model bench will simulate bootstrap_switch with its load and comp_input on a short
-       tone at its corner.
-     - sndr. Pending with the model.
+     - The model bench simulates bootstrap_switch with the array, its drivers at the reset code,
+       comp_input and the comparator as load on the 8.3 MHz test tone at its corner (32 held
+       samples over three tone periods), and passes the gain and third-order term to the
+       model, with the top-plate capacitance outside the array.
+     - sndr at every corner, and the fault boot_cap_small.
    * - 19
      - Small overdrives applied from 0 V decide the wrong way or shorten the delay at one
        polarity.
      - serious
-     - The model bench finds the trip point to 10 uV and applies each overdrive around it in
+     - The model bench finds the trip point to 5 uV and applies each overdrive around it in
        both polarities.
-     - model_delay. Pending with the model.
+     - model_delay at every corner, fitted at 1 and 60 mV and judged at 0.3, 3, 10, 30 and
+       100 mV in both polarities.
    * - 20
      - A correct sar_ctrl fails the ideal code against a model with mismatch, noise and offset.
      - serious
-     - The logic bench runs the model in an ideal mode.
-     - logic_bench. Pending with the logic bench.
+     - The logic bench runs the model in an ideal mode (binary weights, a parasitic of
+       exactly one unit, no mismatch, offset, noise or distortion, a fixed delay).
+     - logic_bench, and its fault screen_read_early.
    * - 21
      - Extraction, the model and the flow push CI past 30 minutes if the configurations run
        one after the other.
      - serious
      - ``make check`` runs signoff/intrip.toml and signoff/core.toml side by side. The
-       whole-converter screen runs will be one CI row at slow_cold and a recorded make target.
+       whole-converter screen runs are one CI row at slow_cold (screen_frame, three cases
+       run side by side) and ``make screen-frame-corners``.
      - The timed clean-clone CI run in the closing note of each landing.
 
 Departures

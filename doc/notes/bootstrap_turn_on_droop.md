@@ -6,6 +6,6 @@ The stress came at the start of tracking. When sample rises, MN1 lets go of cb a
 
 MN11, an NMOS from cb to the input gated by sample itself, now holds cb at the input from the first moment of tracking. The droop is gone (cb stays within 12 mV of vss). The dip used to overcharge the boot capacitor, because MP3 recharged ct while cb sat below vss, and without it the boost at slow_cold fell from 0.96 V to 0.89 V at a 1.05 V input. The boot capacitor therefore grew from 12 um to 15 um square (218 fF to 340 fF), which brought the boost back to 0.96 V, and the top plate tracks a 1.05 V step within 0.5 mV of the first cut at slow_cold in the same deck.
 
-## Still open: MP3 at turn-off, and the rail overshoot
+## Later change
 
-With the droop gone, the convert bench at fast_hot (every device of both switches printed by term) still gives 1.62 V across MP3 from gate to drain, and 1.50 V at tt. At the sampling edge MN5 pulls g to ground within about 50 ps, while ct stays at the input plus the boost until MN1 has emptied cb. The hand-run deck of the switch alone (input 1.05 V, fast_hot) gave 1.66 V with MN1 at 1 um, 1.50 V at 3 um and 1.43 V at 6 um, so a faster MN1 alone does not close it, and a slower gate discharge would make the sampling instant depend on the input. The rest of the terms above 1.32 V at fast_hot are 1.33 to 1.37 V: the local inverter's output sb and the nodes that follow it swing up to 45 mV past a rail on each edge, and with vdd at 1.32 V any such swing counts. The row boot_gate is on the pending list with these figures.
+MN11 lifted cb toward the input before g had started to rise, which put up to 1.66 V across MP3 from gate to drain at fast_hot at the start of tracking. MN11 has since been removed, and MN1 now lets go of cb only after g has risen past it. The design note on the bootstrap turn-off stress gives the runs.
