@@ -1,4 +1,4 @@
-intrip convert with the synthesised logic: eight DC inputs after a supply ramp
+intrip convert with the routed logic on kit cells: eight DC inputs after a supply ramp
 
 .include $ROOT/circuits/sar_adc.spice
 .include $ROOT/build/flow/sar_ctrl_routed.spice

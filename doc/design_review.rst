@@ -53,7 +53,8 @@ Plan review
        settling and 2.3 ns for the comparator. The d_cosim view carries the clock tree on kit
        cells (finding 13 below).
      - logic_dac_delay and cosim_dac_delay (at most 0.9 ns) and dac_settle at every corner;
-       the converter with the synthesised logic at slow_cold, which has not finished yet (doc/sweeps.md, pending).
+       the converter with the routed logic on kit cells at slow_cold (``make convert-synth-slow``,
+       1 LSB, doc/sweeps.md).
    * - 5
      - A 3.5 mV offset budget lies inside the error of a 40-sample sigma.
      - serious
@@ -218,10 +219,10 @@ and the d_cosim view of sar_ctrl.
      - The view carries the clock tree on kit cells, and the model's clock is rebuilt from
        two kit flip-flops that toggle on the tree's edges, so the path tracks the corner on
        transistors. The bridges and d_cosim keep 1 ps each.
-     - logic_delay (the synthesised logic on transistors) and cosim_delay (the view) give the
+     - logic_delay (the routed logic on transistors) and cosim_delay (the view) give the
        clock-pin-to-DAC delay at every corner. The row dac_settle holds the comparator input
        at each strobe within 0.25 LSB of its settled value at every corner. The converter
-       with the synthesised logic at slow_cold has not finished yet (doc/sweeps.md, pending).
+       with the routed logic at slow_cold converts within 1 LSB (doc/sweeps.md).
    * - 14
      - comp_input's series switch reached 1.40 V gate to drain at fast_hot after each DAC
        step. A print of every device later also found bootstrap_switch's boot capacitor

@@ -26,7 +26,7 @@ namespace eval datasheet {
         top_parasitic {schematic}
         join_gap {schematic, extracted core}
         dac_settle {schematic, extracted core as load}
-        logic_dac_delay {synthesised logic on kit cells}
+        logic_dac_delay {routed logic on kit cells}
         cosim_dac_delay {d_cosim view on kit cells}
         boot_gate {schematic, extracted core}
         boot_cascode {schematic, extracted core}
@@ -186,15 +186,55 @@ proc datasheet::table {rows figures run} {
     return $out
 }
 
+# one figure that a model bench log printed
+proc datasheet::printed {text name} {
+    set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+        error "the model log prints $name [expr {[llength $found] / 2}] times or not as a number"
+    }
+    return [lindex $found 1]
+}
+
+# the model's figures at each corner, and the Walden figure of merit at tt
+# The figure of merit is P / (2^ENOB fs), with P the power row's figure at tt.
+proc datasheet::model_table {spec figures run} {
+    set rate 16.667e6
+    set out "| Corner | SNDR (dB) | ENOB | SFDR (dB) | HD3 of the sampler (dBc) | Trip point (mV) | Noise (mV rms) | Delay fit t0, tau (ns) | Delay error (%) |\n"
+    append out "|---|---|---|---|---|---|---|---|---|\n"
+    set enob_tt {}
+    foreach corner {tt slow_cold fast_hot sf fs} {
+        set text [read_file [file join $spec model $corner command.log]]
+        set values {}
+        foreach name {sndr_db enob sfdr_db hd3_dbc trip_mv noise_mv delay_t0_ns delay_tau_ns delay_error_pct} {
+            dict set values $name [printed $text $name]
+        }
+        if {$corner eq "tt"} { set enob_tt [dict get $values enob] }
+        append out [format "| %s | %.1f | %.2f | %.1f | %.1f | %.2f | %.2f | %.3f, %.3f | %.1f |\n" $corner \
+            {*}[dict values $values]]
+    }
+    if {![dict exists $figures power]} {
+        error "the run has no power figure"
+    }
+    set power [lindex [dict get $figures power] 0 1]
+    set fom [expr {$power * 1e-6 / (pow(2, $enob_tt) * $rate) * 1e15}]
+    append out [format "\nThe Walden figure of merit at tt, from the power row's %.1f uW and the model's ENOB of %.2f at 16.67 MS/s, is %.0f fJ per conversion step (%s).\n" \
+        $power $enob_tt $fom $run]
+    return $out
+}
+
 if {[info script] eq $::argv0} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: datasheet_table.tcl VALUES_CSV RUN_NAME"
+        puts stderr "usage: datasheet_table.tcl SIGNOFF_OUTPUT RUN_NAME"
         exit 2
     }
-    lassign $argv values run
+    lassign $argv output run
+    set spec [file join $output spec]
     if {[catch {
         set rows [datasheet::rows {signoff/intrip.limits.toml signoff/intrip.toml}]
-        puts -nonewline [datasheet::table $rows [datasheet::values $values] $run]
+        set figures [datasheet::values [file join $spec values.csv]]
+        puts -nonewline [datasheet::table $rows $figures $run]
+        puts ""
+        puts -nonewline [datasheet::model_table $spec $figures $run]
     } message]} {
         puts stderr "datasheet_table: $message"
         exit 1

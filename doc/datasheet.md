@@ -16,7 +16,7 @@ The reference (VREF, 1.0 V), the input common mode (VCM, 0.6 V) and the clock co
 | clk | in | 200 MHz clock |
 | rst_n | in | Asynchronous reset, active low. The first frame after its release tracks and converts |
 | phi_t | in | Screen activation, active low, high in normal operation |
-| code[9:0] | out | Conversion result, registered at the start of T0 |
+| code[9:0] | out | Conversion result, loaded on the falling edge of T11 and held for a frame. Read it while valid is high |
 | valid | out | High for the T0 period that follows each conversion or screen |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -30,15 +30,16 @@ A frame is twelve clock periods, T0 to T11.
 | Falling edge of T1 | Sample. The sampling switches and the VCM reset open |
 | 0.77 to 0.94 ns later | join connects the comparator inputs to the top plates |
 | T2 to T11, high phase | Decisions 1 to 10. The comparator is strobed 0.4 ns after the rising edge and the output latch holds its result |
-| T2 to T11, falling edge | sar_ctrl registers the decision and steps the DAC |
-| T0 of the next frame | code and valid are registered |
+| T2 to T10, falling edge | sar_ctrl registers the decision and steps the DAC |
+| Falling edge of T11 | The last decision completes the code, which is loaded, and the DAC returns to the reset code |
+| T0 of the next frame | valid is high |
 
 ## Screen
 
 A screen takes two frames, and needs no pin besides phi_t.
 
 1. Load frame. Convert an input at least 30 mV beyond full scale (for example Vd = +1.03 V). Every decision is then the same, so the output latch is left holding 1, and code must read 1023. From Vd = -1.03 V the latch holds 0 and code must read 0. Any other code voids the screen.
-2. Screen frame. Drive phi_t low for exactly one clock period, from the rising edge of T0 to the rising edge of T1 of the next frame, synchronous to clk. sar_ctrl samples phi_t on the falling edge of T0, keeps the comparator off for that frame, registers the latch's state on the falling edge of T1, and returns it with valid at the next T0 as code[0], with code[9:1] at zero.
+2. Screen frame. Drive phi_t low for exactly one clock period, from the rising edge of T0 to the rising edge of T1 of the next frame, synchronous to clk. sar_ctrl samples phi_t on the falling edge of T0, keeps the comparator off for that frame, registers the latch's state on the falling edge of T1, and returns it as code[0], with code[9:1] at zero, in the code that valid marks at the next T0.
 
 A good part returns the loaded state (code 1 after 1023, code 0 after 0). A part with an open in the branch of the clocked feedback inverter that holds the storage node returns the flipped state. From 1 the screen tests the n branch, from 0 the p branch, so a full screen is four frames.
 

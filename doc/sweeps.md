@@ -45,6 +45,32 @@ The first pass of `make crossings` ran beside the full signoff run on a loaded m
 
 The converter converts within 2 LSB at every crossing. The device voltages miss where they miss at the locked corners, and worst at ss transistors with the high supply and the cold end, where the bootstrap cascode also passes its 1.5 V (1.56 V). These are on the pending list with the rows boot_gate, boot_cascode (crossing-boot-cascode) and input_gate; none was mended in this record.
 
-## The converter with the synthesised logic at slow_cold
+## Screen frame at tt, sf and fs
 
-`make convert-synth-slow` runs the convert bench with sar_ctrl synthesised onto sg13g2_stdcell transistors in place of the d_cosim view, at slow_cold. A first run at reltol=1e-4 had not finished after 70 minutes and was stopped. The run at reltol=1e-3, started at 03:22 on 2026-12-25 beside the crossings and the CI run, had still not finished at 04:50 when this record was written, so there are no codes and no clock-to-DAC delay from it yet. The clock-to-DAC delay of the synthesised logic at slow_cold is known from the logic_delay bench instead: 0.70 ns from the falling clock edge to the last DAC pin edge (the CI run). The item stays on the pending list (synthesised-slow).
+`make screen-frame-corners` runs the screen_frame bench, whose CI row holds slow_cold alone, at tt, sf and fs: the whole converter with the extracted core and the d_cosim view of sar_ctrl, a load frame at 30 mV beyond full scale and then a screen frame, once with no open (from both states) and once each with a 50 kohm open in the n and in the p branch of the extracted comp_outlatch. The run of 2026-12-25 that ended at 07:50, on the circuits committed that morning (bootstrap_switch after its third attempt on the turn-on stress, before any later change to clock_gen, comp_input or bootstrap_switch), read:
+
+| Corner | Good latch, loaded 1 then 0 | n branch open, loaded 1 | p branch open, loaded 0 | Wrong reads |
+|---|---|---|---|---|
+| tt | 1023, 1, 0, 0 | 1023, 0 | 0, 1 | 0 |
+| sf | 1023, 1, 0, 0 | 1023, 0 | 0, 1 | 0 |
+| fs | 1023, 1, 0, 0 | 1023, 0 | 0, 1 | 0 |
+
+Each load frame read 1023 or 0, so every screen counted. The good latch returned the loaded state and each defective one the flipped state at all three corners.
+
+## The converter with the routed logic at slow_cold
+
+`make convert-synth-slow` runs the convert bench with sar_ctrl as the flow's routed netlist on sg13g2_stdcell transistors (its clock tree, and each net's routed wire capacitance) in place of the d_cosim view, at slow_cold. Earlier runs with the synthesised netlist did not finish in 70 and 90 minutes. The cause was ngspice's pivot threshold, which refused the diagonal pivots of nodes that only leakage holds at ss and -40 C and multiplied the matrix fill-in (design note on kit cell speed at slow_cold); with `.option pivtol=1e-20` in the deck, the run of 2026-12-25 from 07:38 to 07:56 finished in 18 minutes on one core.
+
+| Conversion | Input (mV) | Code | Ideal code | Error (LSB) |
+|---|---|---|---|---|
+| 1, first after the supply ramp | -899.0 | 51 | 51 | 0 |
+| 2 | -899.4 | 51 | 51 | 0 |
+| 3 | -643.6 | 182 | 182 | 0 |
+| 4 | -385.7 | 313 | 314 | 1 |
+| 5 | -129.9 | 444 | 445 | 1 |
+| 6 | 127.9 | 576 | 577 | 1 |
+| 7 | 383.8 | 707 | 708 | 1 |
+| 8 | 641.6 | 839 | 840 | 1 |
+| 9 | 897.4 | 970 | 971 | 1 |
+
+The code error is 1 LSB (the row's limit is 2 LSB), the first conversion's is 0, and the join gap is 0.95 ns. The device voltages of that run were 1.22 V (bootstrap_switch), 1.40 V (its cascode), 1.25 V (comp_input) and 1.14 V (its cascode). The circuits were those committed that morning, before any later change to clock_gen, comp_input or bootstrap_switch.
