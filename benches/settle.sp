@@ -58,17 +58,27 @@ let half = vdd_end / 2
 let cin_diff = v(cinp) - v(cinn)
 let worst = 0
 let count = 0
+* A failed meas keeps its old value, so each one starts from a marker and a strobe
+* counts only when all four were measured.
 foreach n 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let t_strobe = -1
+  let t_fall = -1
+  let v_strobe = -10
+  let v_end = -10
   meas tran t_strobe when v(clkc)=$&half rise=$n td=37n
   meas tran t_fall when v(clk)=$&half fall=1 td=$&t_strobe
   meas tran v_strobe find cin_diff at=$&t_strobe
   meas tran v_end find cin_diff at=$&t_fall
-  let residue = abs(v_strobe - v_end) / lsb_v
-  echo "settle strobe $n residue_lsb $&residue"
-  if residue gt worst
-    let worst = residue
+  if t_strobe gt 0 and t_fall gt t_strobe and v_strobe gt -5 and v_end gt -5
+    let residue = abs(v_strobe - v_end) / lsb_v
+    echo "settle strobe $n residue_lsb $&residue"
+    if residue gt worst
+      let worst = residue
+    end
+    let count = count + 1
+  else
+    echo "settle strobe $n not measured"
   end
-  let count = count + 1
 end
 if count = 20
   echo "settle_error_lsb = $&worst"

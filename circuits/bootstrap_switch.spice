@@ -11,15 +11,15 @@ XMPJ sbj sample vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 XMNJ sbj sample vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.05p as=0.05p pd=1.0u ps=1.0u    ; long and narrow, so MN1 holds cb at vss until g has risen past it
 
 * boot capacitor
-XCB ct cb cap_cmim w=15u l=15u   ; 340 fF, boost above 0.95 V at slow_cold against about 45 fF on ct and g
+XCB ct cb cap_cmim w=15.75u l=15.75u   ; 375 fF, boost above 0.95 V at slow_cold against about 50 fF on ct and g
 
 * recharge while off
 XMN1 cb sbj vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; keeps cb at vss against the droop of ct while g charges
 XMP3 ct g vdd ct sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; well on ct, off while g is boosted
 
 * gate discharge
-XMN4 g1 sb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     ; sets the sampling edge, weaker than MN5
-XMN5 g vdd g1 vss sg13_lv_nmos w=6.0u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u     ; six times MN4, so g follows g1 down
+XMN4 g1 sb vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.44p as=0.44p pd=3.28u ps=3.28u     ; sets the sampling edge, weaker than MN5
+XMN5 g vdd g1 vss sg13_lv_nmos w=8.0u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u     ; six times MN4, so g follows g1 down and g1 stays within 1.5 V of g
 XMP11 g1 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; parks g1 at vdd while on, so MN5 sees under 1.5 V
 
 * boost while on
