@@ -67,12 +67,10 @@ x24n delayed jd3 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=
 x24p delayed jd3 vdd vdd sg13_lv_pmos w=0.6u l=0.6u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ twice the nMOS, equal edges
 
 * make join, break before make
-* The pMOS gated by track sits at vdd, so the fast rise of track couples into jn1 and
-* not straight into join. With track next to join, join rose 29 mV past vdd at fast_hot.
 x25n join track vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ join falls as track rises
 x26n join delayed vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ join falls as track rises
-x25p join delayed jn1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ two in series, 50 fF load
-x26p jn1 track vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ at vdd, keeps track's edge off join
+x25p join track jn1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ two in series, 50 fF load
+x26p jn1 delayed vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ two in series, 50 fF load
 
 * delay the clock for the strobe
 x27n cd1 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ two stages set the 0.4 ns strobe

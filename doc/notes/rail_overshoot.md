@@ -29,27 +29,31 @@ Each variant was run in the deck above. The sampling edge is the fall of sample,
 
 | Variant | input_gate_v | boot_gate_v | sample high | join high | sbj high, low | Sample falls |
 |---|---|---|---|---|---|---|
-| Committed circuit | 1.356 | 1.368 | 1.344 | 1.349 | 1.368, -0.066 | 160.212 ns |
+| Circuit before this attempt | 1.356 | 1.368 | 1.344 | 1.349 | 1.368, -0.066 | 160.212 ns |
 | A: x20p 5 um, join's pull-ups swapped | 1.362 | 1.367 | 1.349 | 1.332 | 1.355, -0.072 | 160.194 ns |
 | B: x20p 10 um, x20n 6 um, swap, comp_input MNJ 0.15 um | 1.363 | 1.367 | 1.347 | 1.332 | 1.367, -0.068 | 160.205 ns |
 | C: x20p 10 um, swap, MNJ 0.15 um | 1.363 | 1.365 | 1.347 | 1.333 | 1.365, -0.070 | 160.204 ns |
 | D: x20p 5 um, x20n 6 um, swap, MNJ 0.15 um, MPS 1 um | 1.361 | 1.364 | 1.347 | 1.333 | 1.356, -0.070 | 160.195 ns |
 | E: x20p 5 um, swap, MNJ 0.15 um, MPS 1 um | 1.359 | 1.367 | 1.349 | 1.333 | 1.354, -0.072 | 160.195 ns |
+| F: join's pull-ups swapped | 1.362 | 1.368 | 1.343 | 1.332 | 1.369, -0.066 | 160.217 ns |
 
-A weaker x20p slows the rise of sample, which takes 12 mV off sbj and 3 mV off cb at turn-on. It also holds sample less firmly just before the sampling edge, so sample rises further past vdd there and falls faster, and sb in both blocks then goes further below vss. A weaker x20n slows the sampling edge but does not bring sb or sbj back. Neither change lowers the larger of the two rows by more than 4 mV, and input_gate rises in every variant, so neither was kept. MNJ at 0.15 um and MPS at 1 um in comp_input moved jb, g1 and sb by 1 to 4 mV either way and were not kept either.
+A weaker x20p slows the rise of sample, which takes 12 mV off sbj and 3 mV off cb at turn-on. It also holds sample less firmly just before the sampling edge, so sample rises further past vdd there and falls faster, and sb in both blocks then goes further below vss. A weaker x20n slows the sampling edge but does not bring sb or sbj back. Neither change lowers boot_gate by more than 4 mV, and input_gate rises in every variant, so neither was kept. MNJ at 0.15 um and MPS at 1 um in comp_input moved jb, g1 and sb by 1 to 4 mV either way and were not kept either.
 
-Swapping join's two series pull-ups is the one change kept. x26p, gated by track, now sits at vdd and x25p, gated by the delay line, sits next to join. The rise of track then couples into the node between them instead of into join, and join's rise past vdd falls from 29 mV to 12 mV. This lowers the join terms of comp_input (MPJ, MNJ and MN9) from 1.349 V to 1.332 V, but not the row, which is set by sb.
+Swapping join's two series pull-ups was tried on its own as well (variant F). x26p, gated by track, then sits at vdd and x25p, gated by the delay line, next to join. The rise of track couples into the node between them instead of into join, and join's rise past vdd falls from 29 mV to 12 mV, which lowers the join terms of comp_input (MPJ, MNJ and MN9) from 1.349 V to 1.332 V. It also moves the start of tracking against join's fall while the logic is in reset, and comp_input's sb then rises 6 mV further past vdd at the rising edge of sample 23.1 ns into the run, so input_gate rises from 1.356 V to 1.362 V. It was not kept.
 
 ## Results
 
-| Figure | Before | After |
-|---|---|---|
-| input_gate_v, convert bench, fast_hot | 1.356 V | RESULT_FH_INPUT |
-| boot_gate_v, convert bench, fast_hot | 1.368 V | RESULT_FH_BOOT |
-| join_gap_ns, convert bench, fast_hot | 0.773 ns | RESULT_FH_GAP |
-| max_error_lsb, convert bench, fast_hot | 2 | RESULT_FH_ERR |
-| RESULT_OTHER |
+No device was changed, and clock_gen and comp_input are as they were before this attempt. The convert bench gave these figures with them (`signoff sim signoff/intrip.toml convert --corner fast_hot`):
+
+| Figure | fast_hot |
+|---|---|
+| input_gate_v | 1.356 V |
+| boot_gate_v | 1.368 V |
+| join_gap_ns | 0.773 ns |
+| max_error_lsb | 2 |
+
+The convert bench was also run at fast_hot and at slow_cold with variant F and with a bootstrap_switch that had a larger boot capacitor and wider MN4 and MN5, from a separate change. At fast_hot it gave input_gate 1.362 V, boot_gate 1.375 V, join_gap 0.768 ns and max_error_lsb 2. At slow_cold it gave input_gate 1.268 V, boot_gate 1.200 V, join_gap 0.925 ns and max_error_lsb 1. The convert bench was not run at tt in this attempt, and comp_input's own bench was not run, because comp_input did not change.
 
 ## What is left
 
-The overshoot is not closed. Both rows still miss at fast_hot, where the worst terms are sb in comp_input and sbj, sb and cb in bootstrap_switch. To close them, no node may pass a rail at all. That needs each holding device to stay on until the coupling edge is over, or an edge slow enough for the holding device to take the charge, at every sampling and join edge. The sampling edge cannot be slowed that far. A clamp does not help, because a diode or a diode-connected device conducts only some 0.3 V past a rail. sbj and g1 of bootstrap_switch are outside clock_gen and comp_input, and this attempt did not change them.
+The overshoot is not closed. Both rows still miss at fast_hot, with best figures of 1.356 V (input_gate) and 1.364 V (boot_gate, variant D in the deck, 1.368 V for the circuit before this attempt). The worst terms are sb in comp_input and sbj, sb and cb in bootstrap_switch. To close them, no node may pass a rail at all. That needs each holding device to stay on until the coupling edge is over, or an edge slow enough for the holding device to take the charge, at every sampling and join edge. A 6 um x20n did not help (variants B and D), and a sampling edge slow enough for the holding devices was not tried, because it moves the sampling instant. A clamp does not help, because a diode or a diode-connected device conducts only some 0.3 V past a rail. sbj and g1 of bootstrap_switch are outside clock_gen and comp_input, and this attempt did not change them.
