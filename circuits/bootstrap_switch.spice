@@ -19,7 +19,7 @@ XMP3 ct g vdd ct sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 
 * gate discharge
 XMN4 g1 sb vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.44p as=0.44p pd=3.28u ps=3.28u     ; sets the sampling edge, weaker than MN5
-XMN5 g vdd g1 vss sg13_lv_nmos w=8.0u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u     ; six times MN4, so g follows g1 down and g1 stays within 1.5 V of g
+XMN5 g vdd g1 vss sg13_lv_nmos w=8.0u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u     ; about six times MN4, so g follows g1 down and g1 stays within 1.5 V of g
 XMP11 g1 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u   ; parks g1 at vdd while on, so MN5 sees under 1.5 V
 
 * boost while on

@@ -43,7 +43,7 @@ The first pass of `make crossings` ran beside the full signoff run on a loaded m
 | input_gate (1.32 V) | 1.27 | **1.36** | 1.21 | 1.23 | **1.49** |
 | input_cascode (1.5 V) | 1.15 | 1.19 | 1.08 | 1.15 | 1.30 |
 
-The converter converts within 2 LSB at every crossing. The device voltages miss where they miss at the locked corners, and worst at ss transistors with the high supply and the cold end, where the bootstrap cascode also passes its 1.5 V (1.56 V). These are on the pending list with the rows boot_gate, boot_cascode (crossing-boot-cascode) and input_gate; none was mended in this record.
+The converter converts within 2 LSB at every crossing. The device voltages miss where they miss at the locked corners, and worst at ss transistors with the high supply and the cold end, where the bootstrap cascode also passes its 1.5 V (1.56 V). These are on the pending list with the rows boot_gate, boot_cascode (crossing-boot-cascode) and input_gate; none was mended in this record. Later, bootstrap_switch's cascode was widened for this crossing (design note on the cascode stress), and the convert bench at ss, 1.32 V and -40 C (`signoff sim signoff/intrip.toml convert --corner slow_cold --at vdd=1.32`, 2026-12-25 near 08:45) gave 1.47 V on MN5, 1.39 V on the worst bootstrap_switch gate term, 1.48 V on comp_input and a code error of 1 LSB; the crossings were not run again as a whole.
 
 ## Screen frame at tt, sf and fs
 

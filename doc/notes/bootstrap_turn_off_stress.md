@@ -65,7 +65,7 @@ The runs were `signoff sim signoff/intrip.toml convert --corner fast_hot` and `-
 
 ## What is left
 
-Two misses are left after the two attempts. At fast_hot and at the ss crossing, both with vdd at 1.32 V, the largest terms are still 1.36 to 1.42 V (best figure 1.368 V in the convert bench at fast_hot and 1.418 V in the hand-run deck at the ss crossing). They come from the inverter outputs sb and sbj, which swing past a rail when sample's edge feeds through the inverters, from cb, which still dips about 50 mV below vss at turn-on, and at the ss crossing from the switch's own gate to drain while the top plate moves from vcm to 1.05 V. MN5 stays within 1.5 V at the five corners but reaches 1.517 V at the ss crossing in the hand-run deck (1.557 V before). The convert bench was not run at that crossing. Every device is within 1.32 V at tt, slow_cold, sf and fs in the hand-run deck, and at tt in the convert bench as far as its term list reaches. The convert bench was run at fast_hot and tt only.
+Two misses are left after the two attempts. At fast_hot and at the ss crossing, both with vdd at 1.32 V, the largest terms are still 1.36 to 1.42 V (best figure 1.368 V in the convert bench at fast_hot and 1.418 V in the hand-run deck at the ss crossing). They come from the inverter outputs sb and sbj, which swing past a rail when sample's edge feeds through the inverters, from cb, which still dips about 50 mV below vss at turn-on, and at the ss crossing from the switch's own gate to drain while the top plate moves from vcm to 1.05 V. MN5 stayed within 1.5 V at the five corners but reached 1.517 V at the ss crossing in the hand-run deck (1.557 V before); the later change in the design note on the cascode stress (MN5 at 8 um, MN4 at 1.3 um, a 15.75 um boot capacitor) brought it to 1.474 V on the whole converter there, and moved the largest gate term at fast_hot from 1.368 V to 1.375 V. Every device is within 1.32 V at tt, slow_cold, sf and fs in the hand-run deck, and at tt in the convert bench as far as its term list reaches. The convert bench was run at fast_hot and tt only.
 
 With the top plate starting from 0 V (a 1.05 V step) the switch's gate to drain reaches 1.55 to 1.73 V at every corner, because the gate is boosted before the channel has moved the top plate. The converter's top plate starts near vcm, so the convert bench does not see that case.
 
