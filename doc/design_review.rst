@@ -95,7 +95,8 @@ Plan review
      - minor
      - The power run is capped at the ramp and five conversions, and every bench has a minutes
        limit.
-     - The timed CI run recorded in the README.
+     - The timed clean-clone CI run, recorded in the datasheet (23 minutes 47 seconds on 8
+       cores, power the longest bench at about 10 minutes).
    * - 11
      - With round() as the ideal code, an input past mid-code misses by three codes.
      - minor

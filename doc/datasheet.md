@@ -4,7 +4,18 @@ intrip is a 10-bit differential successive-approximation ADC for the baseband of
 
 The reference (VREF, 1.0 V), the input common mode (VCM, 0.6 V) and the clock come from the board. The full scale is 2 Vpp differential, one LSB is 1.953 mV, and the ideal code of a differential input Vd is floor(Vd / LSB) + 512, clipped to 0 and 1023.
 
-@SUMMARY@
+Every figure below comes from "the CI run": the clean-clone `bash .ci/run` of 2026-12-25 (08:52 to 09:16, 23 minutes 47 seconds on 8 cores, commit 9e046af), in which `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/intrip.toml` ended SIGNOFF OPEN, with 27 of its 30 rows met, the three misses on the pending list and all three planted faults caught. Only SIGNOFF PASS is signed off. Runs outside CI are named where they are used and recorded in doc/sweeps.md.
+
+| Figure | Value |
+|---|---|
+| Resolution | 10 bits |
+| Conversion rate | 16.67 MS/s from a 200 MHz clock |
+| SNDR, -1 dBFS at 8.317 MHz, model | 59.2 to 59.5 dB (ENOB 9.54 to 9.59) |
+| Power from VDD and VREF, tt | 621.5 uW |
+| Walden figure of merit, tt | 50 fJ per conversion step |
+| Code error, eight inputs, every corner | 1 to 2 LSB |
+| Comparator offset sigma, extracted core | 2.03 mV (40 samples), 2.35 mV (300 samples, `make offset-300`) |
+| Smallest open detected by the screen | 4.8 to 12.6 kohm (limit 50 kohm) |
 
 ## Pins
 
@@ -49,15 +60,63 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 
 ## Characteristics
 
-@ROWS@
+| Row | Limit | Figure | Where | Status | From | Run |
+|---|---|---|---|---|---|---|
+| Eight known inputs, worst code error, typical corner | at most 2 LSB | 1 LSB | tt | met | schematic, extracted core | the CI run |
+| Eight known inputs, worst code error, no mismatch | at most 2 LSB | 1 to 2 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| First conversion after the supply ramp, code error | at most 2 LSB | 0 to 1 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| Comparator input offset sigma, untrimmed | at most 4 mV | 2.03 mV | tt, sigma of 40 samples | met | extracted core | the CI run |
+| Clock to static-latch output, 10 mV overdrive, 0.6 V common mode | at most 1.8 ns | 0.743 to 1.18 ns | tt, slow_cold, fast_hot, sf, fs | met | extracted core | the CI run |
+| Comparator input-referred noise, an estimate from .noise | at most 0.6 mV (stretch) | 0.177 to 0.32 mV | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted core, .noise estimate | the CI run |
+| Smallest open in the nMOS branch that a 5 ns pulse flips | at most 50 kohm | 4.78 to 12.6 kohm | tt, slow_cold, fast_hot, sf, fs | met | extracted comp_outlatch | the CI run |
+| Smallest open in the pMOS branch that a 5 ns pulse flips | at most 50 kohm | 5.33 to 10.8 kohm | tt, slow_cold, fast_hot, sf, fs | met | extracted comp_outlatch | the CI run |
+| Defect-free latch keeps both states through a 5 ns pulse | at least 1 | 1 | tt, slow_cold, fast_hot, sf, fs, 150 samples | met | extracted comp_outlatch | the CI run |
+| A 20 kohm open in the nMOS branch is detected | at most 20 kohm (stretch) | 4.78 to 12.6 kohm | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted comp_outlatch | the CI run |
+| A 20 kohm open in the pMOS branch is detected | at most 20 kohm (stretch) | 5.33 to 10.8 kohm | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted comp_outlatch | the CI run |
+| Supply and reference power at 16.7 MS/s, logic as kit cells | at most 650 uW | 622 uW | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
+| SNDR at -1 dBFS near Nyquist, model with this corner's transistor parameters | at least 54 dB | 59.2 to 59.5 dB | tt, slow_cold, fast_hot, sf, fs | met | model, parameters from the schematic sampler and the extracted core | the CI run |
+| Model comparator delay against overdrive, worst error against the transistors | at most 15 % | 4.92 to 8.57 % | tt, slow_cold, fast_hot, sf, fs | met | model against the extracted core | the CI run |
+| Self-checking bench of sar_ctrl around the behavioural converter | at most 0 | 0 | tt | met | RTL around the ideal model | the CI run |
+| Outputs that stay unknown after reset in Icarus | at most 0 | 0 | tt | met | RTL | the CI run |
+| Worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.0242 ns | tt | met | routed logic | the CI run |
+| Worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.206 ns | tt | met | routed logic | the CI run |
+| Violations left after detailed routing | at most 0 | 0 | tt | met | routed logic | the CI run |
+| Top-plate capacitance outside the array, the extra unit, 4 fF within 3 fF | at least 1 fF, at most 7 fF | 6.7 to 6.75 fF | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
+| join rises at least 0.5 ns after the sampling edge | at least 0.5 ns | 0.773 to 0.941 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| Comparator input at each strobe against its settled value, DAC steps at the logic's own timing | at most 0.25 LSB | 0.00937 to 0.0558 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core as load | the CI run |
+| Routed sar_ctrl on kit cells, falling clock edge at the pin to the last DAC pin edge | at most 0.9 ns | 0.356 to 0.799 ns | tt, slow_cold, fast_hot, sf, fs | met | routed logic on kit cells | the CI run |
+| The d_cosim view of sar_ctrl, the same path, as the converter benches simulate it | at most 0.9 ns | 0.353 to 0.778 ns | tt, slow_cold, fast_hot, sf, fs | met | d_cosim view on kit cells | the CI run |
+| Largest gate to source or drain voltage of any device in bootstrap_switch | at most 1.32 V | 1.2 to 1.37 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
+| Largest drain to source voltage of the bootstrap_switch cascode | at most 1.5 V | 1.3 to 1.41 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| Largest gate to source or drain voltage of any device in comp_input | at most 1.32 V | 1.27 to 1.36 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
+| Largest drain to source voltage of the comp_input cascode | at most 1.5 V | 1.15 to 1.21 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| comp_input series switch at 0.6 V, so that R times cin's 50 fF stays at 0.1 ns | at most 2000 ohm | 743 to 1620 ohm | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
+| A 1 LSB top-plate step settles into cin within 0.1 LSB | at most 0.25 ns | 0.118 to 0.201 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
+| Held state and every screen device, largest voltage across gate and channel | at most 1.32 V | 1.18 to 1.35 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | extracted comp_outlatch | the CI run |
+| Codes of the power run against the sine held on the top plates | at most 2 LSB | 1 LSB | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
+| Whole converter, load frame then screen frame: a 50 kohm open in either branch reads the flipped state, the good latch the loaded one | at most 0 | 0 | slow_cold | met | schematic, extracted core, 50 kohm opens in the extracted comp_outlatch | the CI run |
+
+The table was written by `tclsh scripts/datasheet_table.tcl build/signoff/intrip "the CI run"` from that run's values.
+
+The delay row is taken at 10 mV of overdrive. Nearer the trip point the comparator is slower: at 0.3 mV the extracted core takes 1.83 to 1.87 ns at slow_cold (the model bench in the CI run), so q then settles about 2.27 ns after the rising edge, later than the 2.2 ns that the flow's constraints assume for q, though still before the falling edge that registers it. The model takes its delay curve from these runs and drops every decision that resolves after the comparator is reset, so its SNDR includes slow decisions; it does not model the register's setup time.
 
 "From" says what the figure is simulated on. The comparator core (comp_preamp, comp_latch and comp_outlatch) is the netlist that Magic extracts from the drawn layout, capacitance only, and the other blocks are schematics with junction areas and estimated wire loads. The SNDR and its companions come from the real-number model, whose parameters the model bench takes from transistor runs at the same corner.
 
-@MODEL@
+The model bench prints these beside its rows at each corner (the CI run). The trip point is the systematic offset of the extracted comparator without mismatch, and HD3 is that of the transistor sampler on the test tone, passed to the model as its third-order term.
+
+| Corner | SNDR (dB) | ENOB | SFDR (dB) | HD3 of the sampler (dBc) | Trip point (mV) | Noise (mV rms) | Delay fit t0, tau (ns) | Delay error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 59.2 | 9.54 | 67.6 | -69.8 | 1.40 | 0.26 | 1.134, 0.103 | 4.9 |
+| slow_cold | 59.5 | 9.59 | 67.7 | -68.9 | 0.93 | 0.18 | 1.618, 0.170 | 8.6 |
+| fast_hot | 59.3 | 9.55 | 69.6 | -72.4 | 1.57 | 0.32 | 0.941, 0.080 | 5.6 |
+| sf | 59.2 | 9.54 | 67.5 | -69.4 | 1.21 | 0.23 | 1.139, 0.101 | 5.1 |
+| fs | 59.2 | 9.55 | 68.2 | -70.1 | 1.57 | 0.27 | 1.128, 0.104 | 5.1 |
+
+The Walden figure of merit at tt, from the power row's 621.5 uW and the model's ENOB of 9.54 at 16.67 MS/s, is 50 fJ per conversion step (the CI run).
 
 ## Plots
 
-Each plot is drawn by `tclsh scripts/plot_datasheet.tcl build/signoff/intrip doc` from @RUN@.
+Each plot is drawn by `tclsh scripts/plot_datasheet.tcl build/signoff/intrip doc` from the CI run.
 
 Code error of the eight inputs of the convert bench at each corner. The first conversion after the supply ramp is left out; it is the startup row.
 
@@ -81,4 +140,12 @@ The drawn comparator core, from `make doc/core_layout.png`: comp_preamp at the b
 
 ## Not met
 
-@PENDING@
+Three rows of this design's own review miss at fast_hot, where the supply is itself 1.32 V. Each had three recorded attempts and stays on the pending list with its best figure.
+
+| Row | Limit | Best figure | What is left |
+|---|---|---|---|
+| bootstrap_switch, every device, gate to source or drain | 1.32 V | 1.37 V at fast_hot | sb and sbj swing past a rail from the sample edge's feedthrough, and cb dips about 50 mV below vss at turn-on |
+| comp_input, every device, gate to source or drain | 1.32 V | 1.36 V at fast_hot | sample, join and comp_input's local nodes swing 10 to 80 mV past a rail at the clock edges |
+| The screen's held state and devices | 1.32 V | 1.35 V at fast_hot | qb swings up to 50 mV past a rail on each write while the sampler's gates sit at the rails |
+
+The pending list also holds two observations that change no code: the DAC returns to the reset code while join is still high, a 0.5 V step under comp_input's series switch, and a screen frame reopens the sampling switches briefly at T2 because comp_en stays low. At the crossings of the ranges, outside CI, the device voltages also pass 1.32 V at ss with 1.32 V and -40 C (doc/sweeps.md).

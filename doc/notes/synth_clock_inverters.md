@@ -8,3 +8,5 @@ and the first netlist had 35 inverters and 29 separate inverted clock nets
 
 An `opt_merge` right after `dfflibmap` folds them into one inverter, so the
 falling-edge registers share one net (clk_b) and one set of leaf buffers.
+
+That synthesis script has since been replaced by the stock OpenROAD flow, whose clock tree step clones the inverters again; the design note on the routed logic's power gives what that cost and what was done about it.
