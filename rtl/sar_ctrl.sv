@@ -39,10 +39,10 @@ module sar_ctrl (
     end
 
     // select each bit's decision or its held value
-    // Bit 8 resets to 1, so its registers hold it inverted and every DAC
-    // register resets to 0. The kit has no set flip-flop, and the inverter
-    // that synthesis would put in front of the register lands on q's path.
-    localparam logic [8:0] INVERTED = 9'b1_0000_0000;
+    // The bits that reset to 1 are held inverted, so every DAC register resets
+    // to 0. The kit has no set flip-flop, and the inverter that synthesis would
+    // put in front of the register lands on q's path.
+    localparam logic [8:0] INVERTED = DAC_RESET;
     logic [8:0] state_p;
     logic [8:0] state_n;
     logic [8:0] next_p;

@@ -512,6 +512,20 @@ proc model::delay_at {context trip overdrive_mv} {
 }
 
 # one side's sampling network on a coherent tone
+# the comparator in reset, as the load on cin of the sampler and cin decks
+namespace eval model {
+    variable comparator_load {vclk clk0 0 0
+rclk clk0 clkc 100
+vclkb clkb0 0 {vdd}
+rclkb clkb0 clkcb 100
+vphi phi0 0 {vdd}
+rphi phi0 phi_t 1k
+vinn inn0 0 {vcm}
+rinn inn0 inn 1k
+cinn inn 0 2.1p
+xcomparator cin inn clkc clkcb phi_t q qb vdd 0 comparator}
+}
+
 proc model::sampler_deck {header netlist root} {
     variable record_points
     variable record_cycles
@@ -522,8 +536,9 @@ proc model::sampler_deck {header netlist root} {
     variable join_early_ns
     lassign [tone] tone_hz amplitude_fraction
     set period_ns [expr {$record_cycles / $tone_hz / $record_points * 1e9}]
+    variable comparator_load
     set points [expr {$record_points + $settle_points}]
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @COMPARATOR_LOAD@ $comparator_load \
         @PERIOD@ [format %.9g $period_ns] @FIN@ [format %.9g $tone_hz] @AMP@ [format %.9g $amplitude_fraction] \
         @TRACK@ [format %.6g [expr {$track_ns - 0.05}]] \
         @JOIN@ [format %.6g [expr {$track_ns + $join_delay_ns}]] \
@@ -575,16 +590,7 @@ xarray top b8 b7 b6 b5 b4 b3 b2 b1 b0 0 cdac_array
 xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 cdac_driver
 
 * the comparator in reset loads cin
-vclk clk0 0 0
-rclk clk0 clkc 100
-vclkb clkb0 0 {vdd}
-rclkb clkb0 clkcb 100
-vphi phi0 0 {vdd}
-rphi phi0 phi_t 1k
-vinn inn0 0 {vcm}
-rinn inn0 inn 1k
-cinn inn 0 2.1p
-xcomparator cin inn clkc clkcb phi_t q qb vdd 0 comparator
+@COMPARATOR_LOAD@
 
 .csparam period_s = {period}
 
@@ -645,7 +651,8 @@ proc model::tone {} {
 
 # capacitance at cin with both switches of comp_input open and the comparator in reset
 proc model::cin_deck {header netlist root} {
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* model bench cin capacitance, written by scripts/model.tcl
+    variable comparator_load
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @COMPARATOR_LOAD@ $comparator_load] {* model bench cin capacitance, written by scripts/model.tcl
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/comparator.spice
@@ -662,16 +669,7 @@ xinput top cin sample join vcm vdd 0 comp_input
 rbias cin vcm 1g
 iprobe 0 cin dc 0 ac 1
 
-vclk clk0 0 0
-rclk clk0 clkc 100
-vclkb clkb0 0 {vdd}
-rclkb clkb0 clkcb 100
-vphi phi0 0 {vdd}
-rphi phi0 phi_t 1k
-vinn inn0 0 {vcm}
-rinn inn0 inn 1k
-cinn inn 0 2.1p
-xcomparator cin inn clkc clkcb phi_t q qb vdd 0 comparator
+@COMPARATOR_LOAD@
 
 .control
 set num_threads=1

@@ -4,19 +4,10 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here code_error.tcl]
 source [file join $here spectrum.tcl]
+source [file join $here datasheet_table.tcl]
 
 namespace eval plot {
     variable corners {tt slow_cold fast_hot sf fs}
-}
-
-proc plot::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc plot::gnuplot {script} {
@@ -43,7 +34,7 @@ proc plot::code_error {spec png vref} {
     set lsb [expr {2.0 * $vref / 1024}]
     set blocks {}
     foreach corner $corners {
-        set text [read_file [file join $spec convert $corner run.log]]
+        set text [datasheet::read_file [file join $spec convert $corner run.log]]
         set rows {}
         foreach entry [code_error::conversions $text] {
             lassign $entry index vd code
@@ -81,7 +72,7 @@ plot @LINES@
 proc plot::screen {values png} {
     variable corners
     set figures {}
-    foreach line [lrange [split [read_file $values] \n] 1 end] {
+    foreach line [lrange [split [datasheet::read_file $values] \n] 1 end] {
         if {![regexp {^(screen_open_[np]),([a-z_]+),([-0-9.eE+]+),} $line -> row corner value]} continue
         dict set figures $row $corner $value
     }
@@ -123,7 +114,7 @@ proc plot::delay {spec png} {
     set measured {}
     set fitted {}
     foreach corner $corners {
-        set text [read_file [file join $spec model $corner command.log]]
+        set text [datasheet::read_file [file join $spec model $corner command.log]]
         set rows {}
         foreach {line overdrive delay} [regexp -all -inline -line {^\s*delay ([-+][0-9.]+) mV: ([0-9.]+) ns$} $text] {
             lappend rows [list [expr {abs($overdrive)}] $delay [expr {$overdrive > 0 ? 1 : 0}]]

@@ -175,8 +175,9 @@ end
     return $text
 }
 
-# run one case and return its count of wrong reads
-proc screen_frame::run_case {directory netlist_text header cosim name steps} {
+# write one case's netlist, compiled RTL, d_cosim view, rig and deck
+# Each run gets its own copy of the compiled RTL.
+proc screen_frame::run_case {directory netlist_text header vvp cosim_text name steps} {
     variable open_ohms
     set netlist [file join $directory "netlist_$name.spice"]
     if {$name eq "good"} {
@@ -187,6 +188,10 @@ proc screen_frame::run_case {directory netlist_text header cosim name steps} {
     }
     set case_dir [file join $directory $name]
     file mkdir $case_dir
+    set case_vvp [file join $case_dir sar_ctrl.vvp]
+    file copy -force $vvp $case_vvp
+    set cosim [file join $case_dir sar_ctrl_cosim.spice]
+    screen::write_file $cosim [string map [list {$ROOT/build/sar_ctrl.vvp} $case_vvp] $cosim_text]
     set rig [file join $case_dir rig.spice]
     screen::write_file $rig [rig $steps]
     set deck_path [file join $case_dir screen_frame.sp]
@@ -230,19 +235,12 @@ proc screen_frame::main {} {
         error "cannot read $vvp; run make rtl first"
     }
 
-    # give each run its own copy of the compiled RTL
     set found [screen::find_branches [screen::read_cell $netlist_text $screen::cell]]
     puts "screen_frame: storage node [dict get $found storage], n branch [dict get $found n], p branch [dict get $found p]"
+    set cosim_text [screen::read_file [file join $root benches sar_ctrl_cosim.spice]]
     set runs {}
     dict for {name steps} $cases {
-        set case_dir [file join $directory $name]
-        file mkdir $case_dir
-        file copy -force $vvp [file join $case_dir sar_ctrl.vvp]
-        set cosim_text [screen::read_file [file join $root benches sar_ctrl_cosim.spice]]
-        set cosim_text [string map [list {$ROOT/build/sar_ctrl.vvp} [file join $case_dir sar_ctrl.vvp]] $cosim_text]
-        set cosim [file join $case_dir sar_ctrl_cosim.spice]
-        screen::write_file $cosim $cosim_text
-        lassign [run_case $directory $netlist_text $header $cosim $name $steps] case_dir deck_path
+        lassign [run_case $directory $netlist_text $header $vvp $cosim_text $name $steps] case_dir deck_path
         lappend runs $name $case_dir $deck_path
     }
 
