@@ -10,9 +10,9 @@ SIM_RUN := build/signoff/intrip.sim.convert/spec/convert/tt
 CROSSING_BENCHES := comp_input delay screen cosim_delay top_parasitic settle convert
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps rtl flow cdac layout test sim check pending clean crossings offset-300 screen-frame-corners convert-synth-slow
+.PHONY: all deps rtl flow cdac stress layout test sim check pending clean crossings offset-300 screen-frame-corners convert-synth-slow steps-crossings late-decision
 
-all: rtl flow cdac layout
+all: rtl flow cdac stress layout
 
 # Debian packages that the commands below need, shared with CI
 deps:
@@ -53,6 +53,18 @@ cdac: scripts/gen_cdac.tcl circuits/cdac_array.spice
 	tclsh scripts/gen_cdac.tcl build/cdac_array.spice
 	diff -q build/cdac_array.spice circuits/cdac_array.spice
 
+# the committed device-voltage fragments must be what their generator writes
+STRESS_BLOCKS := $(addprefix circuits/,sar_adc.spice bootstrap_switch.spice comp_input.spice cdac_driver.spice clock_gen.spice)
+
+stress: scripts/gen_stress.tcl $(STRESS_BLOCKS) benches/convert_run.spice benches/power.sp benches/steps.sp
+	mkdir -p build/stress
+	tclsh scripts/gen_stress.tcl benches/convert_run.spice build/stress/convert.spice
+	diff -q build/stress/convert.spice benches/stress_converter.spice
+	tclsh scripts/gen_stress.tcl benches/power.sp build/stress/power.spice
+	diff -q build/stress/power.spice benches/stress_converter.spice
+	tclsh scripts/gen_stress.tcl benches/steps.sp build/stress/steps.spice
+	diff -q build/stress/steps.spice benches/stress_steps.spice
+
 test:
 	tclsh tests/run.tcl
 
@@ -84,6 +96,11 @@ crossings: all
 	signoff sim signoff/intrip.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85 -j $(SWEEP_CORES) --out $(SWEEPS)/crossings-ss-hot
 	signoff sim signoff/intrip.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=1.32 -j $(SWEEP_CORES) --out $(SWEEPS)/crossings-ss-cold-high
 
+# the sampling network's device voltages at the two 1.32 V crossings
+steps-crossings: rtl stress layout
+	signoff sim sweeps/sweeps.toml steps --corner ff_wcs --out $(SWEEPS)/steps-ff-wcs
+	signoff sim signoff/intrip.toml steps --corner slow_cold --at vdd=1.32 --out $(SWEEPS)/steps-ss-cold-high
+
 offset-300: all
 	signoff sim signoff/intrip.toml offset --corner tt --samples 300 -j $(SWEEP_CORES) --out $(SWEEPS)/offset-300
 
@@ -94,6 +111,10 @@ screen-frame-corners: all
 
 convert-synth-slow: all
 	signoff sim sweeps/sweeps.toml convert_synth --corner slow_cold -j $(SWEEP_CORES) --out $(SWEEPS)/convert-synth-slow
+
+# the first decision resolving at its capture edge, routed logic at slow_cold
+late-decision: all
+	signoff sim sweeps/sweeps.toml late_decision --corner slow_cold --out $(SWEEPS)/late-decision
 
 pending:
 	@echo "== signoff/pending"

@@ -29,6 +29,7 @@ rsw sw0 swon 50
 xswitch vin top swon vdd 0 bootstrap_switch
 
 * reset code on the array, bit 0 steps 1 LSB at tstep
+* Bit 0 steps through its test input, as when bit 1 is decided, because p masks d at the reset code.
 vd8 d8 0 {vdd}
 vd7 d7 0 0
 vd6 d6 0 0
@@ -37,10 +38,30 @@ vd4 d4 0 0
 vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
-vdz dz0 0 pwl(0 0 {tstep} 0 {tstep + 50p} {vdd})
-rdz dz0 d0 100
+vd0 d0 0 0
+vp8 p8 0 {vdd}
+vp7 p7 0 {vdd}
+vp6 p6 0 {vdd}
+vp5 p5 0 {vdd}
+vp4 p4 0 {vdd}
+vp3 p3 0 {vdd}
+vp2 p2 0 {vdd}
+vp1 p1 0 {vdd}
+vp0 p0 0 {vdd}
+vt7 t7 0 0
+vt6 t6 0 0
+vt5 t5 0 0
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vpark park 0 0
+vparkb park_b 0 {vdd}
+vtz tz0 0 pwl(0 0 {tstep} 0 {tstep + 50p} {vdd})
+rtz tz0 t0 100
 xarray top b8 b7 b6 b5 b4 b3 b2 b1 b0 0 cdac_array
-xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 cdac_driver
+xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 t7 t6 t5 t4 t3 t2 t1 t0
++ p8 p7 p6 p5 p4 p3 p2 p1 p0 park park_b b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 cdac_driver
 
 * release cin from VCM, then join
 vsample sample0 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)

@@ -20,196 +20,22 @@ rinn inn0 vinn 50
 xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
 
 .control
+set num_threads=1
 save v(vinp) v(vinn) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.q) v(clk) v(vdd) v(vref)
 + v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn)
-+ v(xadc.xswp.g) v(xadc.xswp.g1) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswn.g) v(xadc.xswn.g1)
-+ v(xadc.xinp.g) v(xadc.xinp.g1) v(xadc.xinn.g) v(xadc.xinn.g1) v(vcm) v(xadc.dp7) v(xadc.xctl.clk_root)
-+ v(xadc.xswp.sb) v(xadc.xswp.sbj) v(xadc.xswn.sbj) v(xadc.xswp.ct) v(xadc.xswp.cb) v(xadc.xswp.x) v(xadc.xswn.sb) v(xadc.xswn.ct) v(xadc.xswn.cb) v(xadc.xswn.x)
-+ v(xadc.xinp.sb) v(xadc.xinp.jb) v(xadc.xinp.ct) v(xadc.xinp.cb) v(xadc.xinp.x)
-+ v(xadc.xinn.sb) v(xadc.xinn.jb) v(xadc.xinn.ct) v(xadc.xinn.cb) v(xadc.xinn.x)
++ v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
++ v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5) v(xadc.bn4) v(xadc.bn3) v(xadc.bn2) v(xadc.bn1) v(xadc.bn0)
 tran 10p 600n 0 100p
 
 * waveforms of the whole run for the conversion plot
 wrdata convert_wave.txt v(clk) v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn) v(xadc.q)
 
-* device voltages in the sampling and input switches
-* Every device keeps abs(Vgs) and abs(Vgd) within 1.32 V. The cascodes MN5 may see 1.5 V from drain to source.
-let boot_gate = vector(60)
-let input_gate = vector(72)
-* bootstrap_switch p, gate to source and gate to drain of each device
-* MPI, MNI, MPJ, MNJ, MN1, MP3, MN4, MN5, MP11, MP6, MP7, MN8, MN9, MN10, MSW
-let boot_gate[0] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[1] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sb)))
-let boot_gate[2] = vecmax(abs(v(xadc.sample)))
-let boot_gate[3] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sb)))
-let boot_gate[4] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[5] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sbj)))
-let boot_gate[6] = vecmax(abs(v(xadc.sample)))
-let boot_gate[7] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.sbj)))
-let boot_gate[8] = vecmax(abs(v(xadc.xswp.sbj)))
-let boot_gate[9] = vecmax(abs(v(xadc.xswp.sbj) - v(xadc.xswp.cb)))
-let boot_gate[10] = vecmax(abs(v(xadc.xswp.g) - v(vdd)))
-let boot_gate[11] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.ct)))
-let boot_gate[12] = vecmax(abs(v(xadc.xswp.sb)))
-let boot_gate[13] = vecmax(abs(v(xadc.xswp.sb) - v(xadc.xswp.g1)))
-let boot_gate[14] = vecmax(abs(v(vdd) - v(xadc.xswp.g1)))
-let boot_gate[15] = vecmax(abs(v(vdd) - v(xadc.xswp.g)))
-let boot_gate[16] = vecmax(abs(v(xadc.xswp.sb) - v(vdd)))
-let boot_gate[17] = vecmax(abs(v(xadc.xswp.sb) - v(xadc.xswp.g1)))
-let boot_gate[18] = vecmax(abs(v(xadc.xswp.x) - v(xadc.xswp.ct)))
-let boot_gate[19] = vecmax(abs(v(xadc.xswp.x) - v(xadc.xswp.g)))
-let boot_gate[20] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[21] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.x)))
-let boot_gate[22] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.cb)))
-let boot_gate[23] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.x)))
-let boot_gate[24] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.cb)))
-let boot_gate[25] = vecmax(abs(v(xadc.sample) - v(xadc.xswp.x)))
-let boot_gate[26] = vecmax(abs(v(xadc.xswp.g) - v(vinp)))
-let boot_gate[27] = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.cb)))
-let boot_gate[28] = vecmax(abs(v(xadc.xswp.g) - v(vinp)))
-let boot_gate[29] = vecmax(abs(v(xadc.xswp.g) - v(xadc.topp)))
-* bootstrap_switch n, gate to source and gate to drain of each device
-* MPI, MNI, MPJ, MNJ, MN1, MP3, MN4, MN5, MP11, MP6, MP7, MN8, MN9, MN10, MSW
-let boot_gate[30] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[31] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sb)))
-let boot_gate[32] = vecmax(abs(v(xadc.sample)))
-let boot_gate[33] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sb)))
-let boot_gate[34] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[35] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sbj)))
-let boot_gate[36] = vecmax(abs(v(xadc.sample)))
-let boot_gate[37] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.sbj)))
-let boot_gate[38] = vecmax(abs(v(xadc.xswn.sbj)))
-let boot_gate[39] = vecmax(abs(v(xadc.xswn.sbj) - v(xadc.xswn.cb)))
-let boot_gate[40] = vecmax(abs(v(xadc.xswn.g) - v(vdd)))
-let boot_gate[41] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.ct)))
-let boot_gate[42] = vecmax(abs(v(xadc.xswn.sb)))
-let boot_gate[43] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.g1)))
-let boot_gate[44] = vecmax(abs(v(vdd) - v(xadc.xswn.g1)))
-let boot_gate[45] = vecmax(abs(v(vdd) - v(xadc.xswn.g)))
-let boot_gate[46] = vecmax(abs(v(xadc.xswn.sb) - v(vdd)))
-let boot_gate[47] = vecmax(abs(v(xadc.xswn.sb) - v(xadc.xswn.g1)))
-let boot_gate[48] = vecmax(abs(v(xadc.xswn.x) - v(xadc.xswn.ct)))
-let boot_gate[49] = vecmax(abs(v(xadc.xswn.x) - v(xadc.xswn.g)))
-let boot_gate[50] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let boot_gate[51] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.x)))
-let boot_gate[52] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.cb)))
-let boot_gate[53] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.x)))
-let boot_gate[54] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.cb)))
-let boot_gate[55] = vecmax(abs(v(xadc.sample) - v(xadc.xswn.x)))
-let boot_gate[56] = vecmax(abs(v(xadc.xswn.g) - v(vinn)))
-let boot_gate[57] = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.cb)))
-let boot_gate[58] = vecmax(abs(v(xadc.xswn.g) - v(vinn)))
-let boot_gate[59] = vecmax(abs(v(xadc.xswn.g) - v(xadc.topn)))
-* comp_input p
-let input_gate[0] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let input_gate[1] = vecmax(abs(v(xadc.sample) - v(xadc.xinp.sb)))
-let input_gate[2] = vecmax(abs(v(xadc.sample)))
-let input_gate[3] = vecmax(abs(v(xadc.sample) - v(xadc.xinp.sb)))
-let input_gate[4] = vecmax(abs(v(xadc.join) - v(vdd)))
-let input_gate[5] = vecmax(abs(v(xadc.join) - v(xadc.xinp.jb)))
-let input_gate[6] = vecmax(abs(v(xadc.join)))
-let input_gate[7] = vecmax(abs(v(xadc.join) - v(xadc.xinp.jb)))
-let input_gate[8] = vecmax(abs(v(xadc.sample) - v(vcm)))
-let input_gate[9] = vecmax(abs(v(xadc.sample) - v(xadc.cinp)))
-let input_gate[10] = vecmax(abs(v(xadc.xinp.sb) - v(vcm)))
-let input_gate[11] = vecmax(abs(v(xadc.xinp.sb) - v(xadc.cinp)))
-let input_gate[12] = vecmax(abs(v(xadc.xinp.jb)))
-let input_gate[13] = vecmax(abs(v(xadc.xinp.jb) - v(xadc.xinp.cb)))
-let input_gate[14] = vecmax(abs(v(xadc.xinp.g) - v(vdd)))
-let input_gate[15] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.ct)))
-let input_gate[16] = vecmax(abs(v(xadc.xinp.jb)))
-let input_gate[17] = vecmax(abs(v(xadc.xinp.jb) - v(xadc.xinp.g1)))
-let input_gate[18] = vecmax(abs(v(vdd) - v(xadc.xinp.g1)))
-let input_gate[19] = vecmax(abs(v(vdd) - v(xadc.xinp.g)))
-let input_gate[20] = vecmax(abs(v(xadc.xinp.jb) - v(vdd)))
-let input_gate[21] = vecmax(abs(v(xadc.xinp.jb) - v(xadc.xinp.g1)))
-let input_gate[22] = vecmax(abs(v(xadc.xinp.x) - v(xadc.xinp.ct)))
-let input_gate[23] = vecmax(abs(v(xadc.xinp.x) - v(xadc.xinp.g)))
-let input_gate[24] = vecmax(abs(v(xadc.join) - v(vdd)))
-let input_gate[25] = vecmax(abs(v(xadc.join) - v(xadc.xinp.x)))
-let input_gate[26] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.cb)))
-let input_gate[27] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.x)))
-let input_gate[28] = vecmax(abs(v(xadc.join) - v(xadc.xinp.cb)))
-let input_gate[29] = vecmax(abs(v(xadc.join) - v(xadc.xinp.x)))
-let input_gate[30] = vecmax(abs(v(xadc.xinp.g) - v(xadc.topp)))
-let input_gate[31] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.x)))
-let input_gate[32] = vecmax(abs(v(xadc.xinp.g) - v(xadc.cinp)))
-let input_gate[33] = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.x)))
-let input_gate[34] = vecmax(abs(v(xadc.xinp.g) - v(xadc.cinp)))
-let input_gate[35] = vecmax(abs(v(xadc.xinp.g) - v(xadc.topp)))
-* comp_input n
-let input_gate[36] = vecmax(abs(v(xadc.sample) - v(vdd)))
-let input_gate[37] = vecmax(abs(v(xadc.sample) - v(xadc.xinn.sb)))
-let input_gate[38] = vecmax(abs(v(xadc.sample)))
-let input_gate[39] = vecmax(abs(v(xadc.sample) - v(xadc.xinn.sb)))
-let input_gate[40] = vecmax(abs(v(xadc.join) - v(vdd)))
-let input_gate[41] = vecmax(abs(v(xadc.join) - v(xadc.xinn.jb)))
-let input_gate[42] = vecmax(abs(v(xadc.join)))
-let input_gate[43] = vecmax(abs(v(xadc.join) - v(xadc.xinn.jb)))
-let input_gate[44] = vecmax(abs(v(xadc.sample) - v(vcm)))
-let input_gate[45] = vecmax(abs(v(xadc.sample) - v(xadc.cinn)))
-let input_gate[46] = vecmax(abs(v(xadc.xinn.sb) - v(vcm)))
-let input_gate[47] = vecmax(abs(v(xadc.xinn.sb) - v(xadc.cinn)))
-let input_gate[48] = vecmax(abs(v(xadc.xinn.jb)))
-let input_gate[49] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.cb)))
-let input_gate[50] = vecmax(abs(v(xadc.xinn.g) - v(vdd)))
-let input_gate[51] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.ct)))
-let input_gate[52] = vecmax(abs(v(xadc.xinn.jb)))
-let input_gate[53] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.g1)))
-let input_gate[54] = vecmax(abs(v(vdd) - v(xadc.xinn.g1)))
-let input_gate[55] = vecmax(abs(v(vdd) - v(xadc.xinn.g)))
-let input_gate[56] = vecmax(abs(v(xadc.xinn.jb) - v(vdd)))
-let input_gate[57] = vecmax(abs(v(xadc.xinn.jb) - v(xadc.xinn.g1)))
-let input_gate[58] = vecmax(abs(v(xadc.xinn.x) - v(xadc.xinn.ct)))
-let input_gate[59] = vecmax(abs(v(xadc.xinn.x) - v(xadc.xinn.g)))
-let input_gate[60] = vecmax(abs(v(xadc.join) - v(vdd)))
-let input_gate[61] = vecmax(abs(v(xadc.join) - v(xadc.xinn.x)))
-let input_gate[62] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.cb)))
-let input_gate[63] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
-let input_gate[64] = vecmax(abs(v(xadc.join) - v(xadc.xinn.cb)))
-let input_gate[65] = vecmax(abs(v(xadc.join) - v(xadc.xinn.x)))
-let input_gate[66] = vecmax(abs(v(xadc.xinn.g) - v(xadc.topn)))
-let input_gate[67] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
-let input_gate[68] = vecmax(abs(v(xadc.xinn.g) - v(xadc.cinn)))
-let input_gate[69] = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.x)))
-let input_gate[70] = vecmax(abs(v(xadc.xinn.g) - v(xadc.cinn)))
-let input_gate[71] = vecmax(abs(v(xadc.xinn.g) - v(xadc.topn)))
-let boot_gate_max = vecmax(boot_gate)
-let input_gate_max = vecmax(input_gate)
-let boot_cascode = vecmax(abs(v(xadc.xswp.g) - v(xadc.xswp.g1)))
-let boot_cascode_n = vecmax(abs(v(xadc.xswn.g) - v(xadc.xswn.g1)))
-let input_cascode = vecmax(abs(v(xadc.xinp.g) - v(xadc.xinp.g1)))
-let input_cascode_n = vecmax(abs(v(xadc.xinn.g) - v(xadc.xinn.g1)))
-let boot_cascode_max = (boot_cascode + boot_cascode_n + abs(boot_cascode - boot_cascode_n)) / 2
-let input_cascode_max = (input_cascode + input_cascode_n + abs(input_cascode - input_cascode_n)) / 2
-* name every device term above 1.32 V in the log, by its place in the lists above
-let k = 0
-while k < length(boot_gate)
-  let term = boot_gate[k]
-  if term gt 1.32
-    echo "switch stress: bootstrap_switch term $&k at $&term V"
-  end
-  let k = k + 1
-end
-let k = 0
-while k < length(input_gate)
-  let term = input_gate[k]
-  if term gt 1.32
-    echo "switch stress: comp_input term $&k at $&term V"
-  end
-  let k = k + 1
-end
-echo "boot_gate_v = $&boot_gate_max"
-echo "boot_cascode_v = $&boot_cascode_max"
-echo "input_gate_v = $&input_gate_max"
-echo "input_cascode_v = $&input_cascode_max"
-
 * one line per conversion: the input at its sampling edge and the code read 1 ns after valid
 meas tran vdd_end find v(vdd) at=595n
 let half = vdd_end/2
 
-* While reset is low, sample follows the clock, so edges are counted from 37 ns on.
+* While reset is low the switches track, so edges are counted from 37 ns on.
 
 * gap from the sampling edge to join, second frame
 meas tran tsample_edge when v(xadc.sample)=$&half fall=2 td=37n
@@ -234,5 +60,68 @@ foreach k 1 2 3 4 5 6 7 8 9
   let vd_mv = (vp - vn) * 1000
   echo "conversion $k vd_mv = $&vd_mv code = $&code"
 end
+
+* frame end before each sampling edge from the second on
+* At the return bit 8 rises on the side where it was 0, so the sum of the two bit 8
+* lines rises through 1.5 VREF, and bits 7 to 0, one high on either side for each bit,
+* fall together, so the sum of those 16 lines falls through 7.5 VREF. The earlier of
+* the two crossings after the falling edge of T11 is taken as the start of the return.
+* The switches must conduct before it, and join must fall after that edge, which
+* registers the last decision.
+meas tran vref_end find v(vref) at=595n
+let top_sum = v(xadc.bp8) + v(xadc.bn8)
+let low_sum = v(xadc.bp7) + v(xadc.bp6) + v(xadc.bp5) + v(xadc.bp4) + v(xadc.bp3) + v(xadc.bp2) + v(xadc.bp1) + v(xadc.bp0)
++ + v(xadc.bn7) + v(xadc.bn6) + v(xadc.bn5) + v(xadc.bn4) + v(xadc.bn3) + v(xadc.bn2) + v(xadc.bn1) + v(xadc.bn0)
+let top_level = 1.5 * vref_end
+let low_level = 7.5 * vref_end
+let lead_min = 1
+let track_min = 100
+let join_min = 10
+let ends = 0
+foreach k 2 3 4 5 6 7 8 9
+  let t_prev = -1
+  let t_edge = -1
+  let t_t11 = -1
+  let t_close = -1
+  let t_join = -1
+  let t_top = -1
+  let t_low = -1
+  meas tran t_prev when v(xadc.sample)=$&half fall=$k td=37n
+  meas tran t_edge when v(xadc.sample)=$&half fall=1 td=$&t_prev
+  let t_from = t_prev + 49n
+  meas tran t_t11 when v(clk)=$&half fall=1 td=$&t_from
+  meas tran t_close when v(xadc.sample)=$&half rise=1 td=$&t_t11
+  meas tran t_join when v(xadc.join)=$&half fall=1 td=$&t_t11
+  meas tran t_top when top_sum=$&top_level rise=1 td=$&t_t11
+  meas tran t_low when low_sum=$&low_level fall=1 td=$&t_t11
+  let t_move = t_top
+  if t_low lt t_move
+    let t_move = t_low
+  end
+  if t_t11 gt t_prev and t_close gt t_t11 and t_join gt t_t11 and t_move gt t_t11 and t_move lt t_edge and t_edge gt t_close
+    let lead = (t_move - t_close) * 1e9
+    let track = (t_edge - t_move) * 1e9
+    let join_after = (t_join - t_t11) * 1e9
+    echo "frame end $k: join falls $&join_after ns after T11, switches close $&lead ns before the DAC moves, $&track ns of tracking left"
+    if lead lt lead_min
+      let lead_min = lead
+    end
+    if track lt track_min
+      let track_min = track
+    end
+    if join_after lt join_min
+      let join_min = join_after
+    end
+    let ends = ends + 1
+  else
+    echo "frame end $k: not measured"
+  end
+end
+if ends eq 8
+  echo "return_lead_ns = $&lead_min"
+  echo "track_after_return_ns = $&track_min"
+  echo "join_after_t11_ns = $&join_min"
+end
 .endc
 
+.include $ROOT/benches/stress_converter.spice

@@ -24,6 +24,7 @@ rinn inn0 vinn 50
 xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_adc
 
 .control
+set num_threads=1
 save v(sup) v(vdd) v(refb) v(vref) v(valid) v(xadc.sample) v(xadc.topp) v(xadc.topn)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 20p 335n 0 100p
@@ -69,5 +70,7 @@ foreach k 1 2 3 4
   echo "conversion $k vd_mv = $&vd_mv code = $&code"
 end
 .endc
+
+.include $ROOT/benches/stress_converter.spice
 
 .end

@@ -1,9 +1,11 @@
 * sar_ctrl through d_cosim
 
 .subckt sar_ctrl clk rst_n q phi_t
-+ sample_en comp_en
-+ dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
-+ dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
++ sample_en comp_en park park_b
++ tested7 tested6 tested5 tested4 tested3 tested2 tested1 tested0
++ pending8 pending7 pending6 pending5 pending4 pending3 pending2 pending1 pending0
++ decision8 decision7 decision6 decision5 decision4 decision3 decision2 decision1 decision0
++ decision_b8 decision_b7 decision_b6 decision_b5 decision_b4 decision_b3 decision_b2 decision_b1 decision_b0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + valid vdd vss
 
@@ -31,31 +33,40 @@ xnext_rise next_rise mark_rise vdd vss sg13g2_inv_1
 xtoggle_fall mark_fall leaf_fall next_fall rst_n_buf vdd vss sg13g2_dfrbpq_1
 xnext_fall next_fall mark_fall vdd vss sg13g2_inv_1
 
-* convert the buffered inputs to events
+* convert the buffered inputs and the rising leaf, which clocks the logic in reset, to events
 * The bridges are referenced to ground, so vss must be the ground node.
-ain [mark_rise mark_fall rst_n_buf q_buf phi_t_buf] [rise_d fall_d rst_n_d q_d phi_t_d] logic_in
+ain [mark_rise mark_fall rst_n_buf q_buf phi_t_buf leaf_rise] [rise_d fall_d rst_n_d q_d phi_t_d leaf_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=1p fall_delay=1p
 
 * run the compiled RTL
-acore [rise_d fall_d rst_n_d q_d phi_t_d]
-+ [sample_en_d comp_en_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d
-+ dac_p2_d dac_p1_d dac_p0_d dac_n8_d dac_n7_d dac_n6_d dac_n5_d dac_n4_d
-+ dac_n3_d dac_n2_d dac_n1_d dac_n0_d code9_d code8_d code7_d code6_d
-+ code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
+acore [rise_d fall_d rst_n_d q_d phi_t_d leaf_d]
++ [sample_en_d comp_en_d park_d park_b_d tested7_d tested6_d tested5_d tested4_d tested3_d tested2_d
++ tested1_d tested0_d pending8_d pending7_d pending6_d pending5_d pending4_d
++ pending3_d pending2_d pending1_d pending0_d decision8_d decision7_d decision6_d
++ decision5_d decision4_d decision3_d decision2_d decision1_d decision0_d
++ decision_b8_d decision_b7_d decision_b6_d decision_b5_d decision_b4_d
++ decision_b3_d decision_b2_d decision_b1_d decision_b0_d code9_d code8_d code7_d
++ code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
 + logic_core
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"]
 + delay=1p
 
 * return the outputs to analog levels
-aout [sample_en_d comp_en_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_d
-+ dac_p2_d dac_p1_d dac_p0_d dac_n8_d dac_n7_d dac_n6_d dac_n5_d dac_n4_d
-+ dac_n3_d dac_n2_d dac_n1_d dac_n0_d code9_d code8_d code7_d code6_d
-+ code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
-+ [sample_en_a comp_en_a dac_p8_a dac_p7_a dac_p6_a dac_p5_a dac_p4_a dac_p3_a
-+ dac_p2_a dac_p1_a dac_p0_a dac_n8_a dac_n7_a dac_n6_a dac_n5_a dac_n4_a
-+ dac_n3_a dac_n2_a dac_n1_a dac_n0_a code9_a code8_a code7_a code6_a
-+ code5_a code4_a code3_a code2_a code1_a code0_a valid_a]
+aout [sample_en_d comp_en_d park_d park_b_d tested7_d tested6_d tested5_d tested4_d tested3_d tested2_d
++ tested1_d tested0_d pending8_d pending7_d pending6_d pending5_d pending4_d
++ pending3_d pending2_d pending1_d pending0_d decision8_d decision7_d decision6_d
++ decision5_d decision4_d decision3_d decision2_d decision1_d decision0_d
++ decision_b8_d decision_b7_d decision_b6_d decision_b5_d decision_b4_d
++ decision_b3_d decision_b2_d decision_b1_d decision_b0_d code9_d code8_d code7_d
++ code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d]
++ [sample_en_a comp_en_a park_a park_b_a tested7_a tested6_a tested5_a tested4_a tested3_a tested2_a
++ tested1_a tested0_a pending8_a pending7_a pending6_a pending5_a pending4_a
++ pending3_a pending2_a pending1_a pending0_a decision8_a decision7_a decision6_a
++ decision5_a decision4_a decision3_a decision2_a decision1_a decision0_a
++ decision_b8_a decision_b7_a decision_b6_a decision_b5_a decision_b4_a
++ decision_b3_a decision_b2_a decision_b1_a decision_b0_a code9_a code8_a code7_a
++ code6_a code5_a code4_a code3_a code2_a code1_a code0_a valid_a]
 + logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=30p t_fall=30p
@@ -63,24 +74,43 @@ aout [sample_en_d comp_en_d dac_p8_d dac_p7_d dac_p6_d dac_p5_d dac_p4_d dac_p3_
 * drive each output pin from a kit cell
 xout_sample_en sample_en sample_en_a vdd vss sg13g2_buf_1
 xout_comp_en comp_en comp_en_a vdd vss sg13g2_buf_1
-xout_dac_p8 dac_p8 dac_p8_a vdd vss sg13g2_buf_1
-xout_dac_p7 dac_p7 dac_p7_a vdd vss sg13g2_buf_1
-xout_dac_p6 dac_p6 dac_p6_a vdd vss sg13g2_buf_1
-xout_dac_p5 dac_p5 dac_p5_a vdd vss sg13g2_buf_1
-xout_dac_p4 dac_p4 dac_p4_a vdd vss sg13g2_buf_1
-xout_dac_p3 dac_p3 dac_p3_a vdd vss sg13g2_buf_1
-xout_dac_p2 dac_p2 dac_p2_a vdd vss sg13g2_buf_1
-xout_dac_p1 dac_p1 dac_p1_a vdd vss sg13g2_buf_1
-xout_dac_p0 dac_p0 dac_p0_a vdd vss sg13g2_buf_1
-xout_dac_n8 dac_n8 dac_n8_a vdd vss sg13g2_buf_1
-xout_dac_n7 dac_n7 dac_n7_a vdd vss sg13g2_buf_1
-xout_dac_n6 dac_n6 dac_n6_a vdd vss sg13g2_buf_1
-xout_dac_n5 dac_n5 dac_n5_a vdd vss sg13g2_buf_1
-xout_dac_n4 dac_n4 dac_n4_a vdd vss sg13g2_buf_1
-xout_dac_n3 dac_n3 dac_n3_a vdd vss sg13g2_buf_1
-xout_dac_n2 dac_n2 dac_n2_a vdd vss sg13g2_buf_1
-xout_dac_n1 dac_n1 dac_n1_a vdd vss sg13g2_buf_1
-xout_dac_n0 dac_n0 dac_n0_a vdd vss sg13g2_buf_1
+xout_park park park_a vdd vss sg13g2_buf_1
+xout_park_b park_b park_b_a vdd vss sg13g2_buf_1
+xout_tested7 tested7 tested7_a vdd vss sg13g2_buf_1
+xout_tested6 tested6 tested6_a vdd vss sg13g2_buf_1
+xout_tested5 tested5 tested5_a vdd vss sg13g2_buf_1
+xout_tested4 tested4 tested4_a vdd vss sg13g2_buf_1
+xout_tested3 tested3 tested3_a vdd vss sg13g2_buf_1
+xout_tested2 tested2 tested2_a vdd vss sg13g2_buf_1
+xout_tested1 tested1 tested1_a vdd vss sg13g2_buf_1
+xout_tested0 tested0 tested0_a vdd vss sg13g2_buf_1
+xout_pending8 pending8 pending8_a vdd vss sg13g2_buf_1
+xout_pending7 pending7 pending7_a vdd vss sg13g2_buf_1
+xout_pending6 pending6 pending6_a vdd vss sg13g2_buf_1
+xout_pending5 pending5 pending5_a vdd vss sg13g2_buf_1
+xout_pending4 pending4 pending4_a vdd vss sg13g2_buf_1
+xout_pending3 pending3 pending3_a vdd vss sg13g2_buf_1
+xout_pending2 pending2 pending2_a vdd vss sg13g2_buf_1
+xout_pending1 pending1 pending1_a vdd vss sg13g2_buf_1
+xout_pending0 pending0 pending0_a vdd vss sg13g2_buf_1
+xout_decision8 decision8 decision8_a vdd vss sg13g2_buf_1
+xout_decision7 decision7 decision7_a vdd vss sg13g2_buf_1
+xout_decision6 decision6 decision6_a vdd vss sg13g2_buf_1
+xout_decision5 decision5 decision5_a vdd vss sg13g2_buf_1
+xout_decision4 decision4 decision4_a vdd vss sg13g2_buf_1
+xout_decision3 decision3 decision3_a vdd vss sg13g2_buf_1
+xout_decision2 decision2 decision2_a vdd vss sg13g2_buf_1
+xout_decision1 decision1 decision1_a vdd vss sg13g2_buf_1
+xout_decision0 decision0 decision0_a vdd vss sg13g2_buf_1
+xout_decision_b8 decision_b8 decision_b8_a vdd vss sg13g2_buf_1
+xout_decision_b7 decision_b7 decision_b7_a vdd vss sg13g2_buf_1
+xout_decision_b6 decision_b6 decision_b6_a vdd vss sg13g2_buf_1
+xout_decision_b5 decision_b5 decision_b5_a vdd vss sg13g2_buf_1
+xout_decision_b4 decision_b4 decision_b4_a vdd vss sg13g2_buf_1
+xout_decision_b3 decision_b3 decision_b3_a vdd vss sg13g2_buf_1
+xout_decision_b2 decision_b2 decision_b2_a vdd vss sg13g2_buf_1
+xout_decision_b1 decision_b1 decision_b1_a vdd vss sg13g2_buf_1
+xout_decision_b0 decision_b0 decision_b0_a vdd vss sg13g2_buf_1
 xout_code9 code9 code9_a vdd vss sg13g2_buf_1
 xout_code8 code8 code8_a vdd vss sg13g2_buf_1
 xout_code7 code7 code7_a vdd vss sg13g2_buf_1

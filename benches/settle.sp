@@ -27,12 +27,17 @@ XSWP vinp topp sample vdd 0 bootstrap_switch
 XSWN vinn topn sample vdd 0 bootstrap_switch
 XARP topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 cdac_array
 XARN topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 cdac_array
-XDRP dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 cdac_driver
-XDRN dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 cdac_driver
+XDRP dcb8 dcb7 dcb6 dcb5 dcb4 dcb3 dcb2 dcb1 dcb0 t7 t6 t5 t4 t3 t2 t1 t0
++ p8 p7 p6 p5 p4 p3 p2 p1 p0 park park_b bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vref vdd 0 cdac_driver
+XDRN dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 t7 t6 t5 t4 t3 t2 t1 t0
++ p8 p7 p6 p5 p4 p3 p2 p1 p0 park park_b bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vref vdd 0 cdac_driver
 XINP topp cinp sample join vcm vdd 0 comp_input
 XINN topn cinn sample join vcm vdd 0 comp_input
 XCLK clk sample_en comp_en sample join clkc clkcb vdd 0 clock_gen
-XCTL clk rst_n q phi_t sample_en comp_en dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
+XCTL clk rst_n q phi_t sample_en comp_en park park_b t7 t6 t5 t4 t3 t2 t1 t0
++ p8 p7 p6 p5 p4 p3 p2 p1 p0
++ dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ dcb8 dcb7 dcb6 dcb5 dcb4 dcb3 dcb2 dcb1 dcb0
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 0 sar_ctrl
 
 * The comparator loads cin with its clock held in reset, so no kickback disturbs the inputs.

@@ -5,49 +5,20 @@
 * buffer the clock
 x1n ck_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ small load on the clock pin
 x1p ck_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ twice the nMOS, equal edges
-x2n ck ck_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u  $ drives latches and the delay line
+x2n ck ck_b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u  $ drives the strobe delay line
 x2p ck ck_b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u  $ twice the nMOS, equal edges
 
-* delay sample_en by one clock
-* held is sample_en one rising edge later. It is high only from T1 to T2, so the
-* falling edge of T1 is the one clock edge that ends tracking.
-x3n m_b sample_en m_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ master input, minimum practical
-x4n m_n ck_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clock, open while clk is low
-x3p m_b sample_en m_p vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ weaker pMOS mobility
-x4p m_p ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ clock, open while clk is low
-x5n m m_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ master output, light load
-x5p m m_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ weaker pMOS mobility
-x6n m_b m mk_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeper, weak so the input wins
-x7n mk_n ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clock, holds while clk is high
-x6p m_b m mk_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeper, weak so the input wins
-x7p mk_p ck_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clock, holds while clk is high
-x8n held_b m s_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ slave input, minimum practical
-x9n s_n ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clock, open while clk is high
-x8p held_b m s_p vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ weaker pMOS mobility
-x9p s_p ck_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ clock, open while clk is high
-x10n held held_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ slave output, light load
-x10p held held_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ weaker pMOS mobility
-x11n held_b held sk_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeper, weak so the input wins
-x12n sk_n ck_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clock, holds while clk is low
-x11p held_b held sk_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeper, weak so the input wins
-x12p sk_p ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ clock, holds while clk is low
-
 * gate the sampling phase
-* track = sample_en and not comp_en and (ck or not held). comp_en keeps track
-* low at the rising edge of T2, before sample_en has fallen, so sample_en's own
-* delay never sets the sampling edge.
-x13n comp_en_b comp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static input, small
-x13p comp_en_b comp_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ static input, small
-x14n sample_en_b sample_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static input, small
-x14p sample_en_b sample_en vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ static input, small
-x15n track sample_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ends tracking, edge not critical
-x16n track comp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ends tracking, edge not critical
+* track = not comp_en and (ck or not sample_en). comp_en falls at the falling edge of
+* T11 and starts tracking with the DAC still at its final code. sample_en is high in
+* T1 only, so the falling edge of T1 is the one clock edge that ends tracking. comp_en
+* has risen before the rising edge of T2, so sample_en's own delay never reopens it.
+x16n track comp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ends tracking after the edge, not critical
 x17n track ck_b g1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ sets the sampling edge, widened
-x18n g1 held vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ in series with x17n, same width
-x15p track sample_en_b g2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ three in series, widened
-x16p g2 comp_en g3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ three in series, widened
+x18n g1 sample_en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ in series with x17n, same width
+x16p track comp_en g3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ two in series, starts tracking at T11
 x17p g3 ck_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ only holds track in T1 high phase
-x18p g3 held vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ three in series, widened
+x18p g3 sample_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ carries the rise at T11
 
 * drive sample
 x19n sample_b track vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ taper of four into x20

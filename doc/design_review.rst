@@ -275,10 +275,11 @@ Review of the plan for the drawn core, the model and the flow
      - A model with an ideal sampler leaves out the nonlinearity that moves most between
        corners.
      - serious
-     - The model bench simulates bootstrap_switch with the array, its drivers at the reset code,
-       comp_input and the comparator as load on the 8.3 MHz test tone at its corner (32 held
-       samples over three tone periods), and passes the gain and third-order term to the
-       model, with the top-plate capacitance outside the array.
+     - The model bench simulates bootstrap_switch with the array, its drivers, comp_input and
+       the comparator as load on the 8.3 MHz test tone at its corner (31 held samples over four
+       tone periods, each tracked for the frame's 10 ns while the drivers step from the previous
+       sample's code to the reset code), and passes the gain and third-order term to the model,
+       with the top-plate capacitance outside the array.
      - sndr at every corner, and the fault boot_cap_small.
    * - 19
      - Small overdrives applied from 0 V decide the wrong way or shorten the delay at one
@@ -302,6 +303,96 @@ Review of the plan for the drawn core, the model and the flow
        whole-converter screen runs are one CI row at slow_cold (screen_frame, three cases
        run side by side) and ``make screen-frame-corners``.
      - The timed clean-clone CI run in the closing note of each landing.
+
+Review of the built specification and the work beyond it
+--------------------------------------------------------
+
+A later read took the built specification (circuits, RTL, benches and notes) and the plan for
+the work beyond it. Its findings 30 to 34 belong to later work and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The DAC returned to the reset code at the falling edge of T11 under open switches, so
+       the sampling switch closed across up to a full-scale step.
+     - serious
+     - The DAC keeps the final code through T11. At the falling edge of T11 join falls and the
+       switches close onto plates near VCM, and park returns the DAC on the rising edge of T0
+       while the plates track.
+     - convert prints the frame end of every conversion: at slow_cold and fast_hot the
+       switches close about 2.5 ns before the DAC moves (design note on the frame end). power
+       prints the device terms (power_boot_gate, power_input_gate), and the steps bench runs
+       alternating and repeated full-scale frames and a reset during a step (steps_boot_gate,
+       steps_input_gate, steps_boot_cascode, steps_soa at fast_hot).
+   * - 23
+     - Each decision was registered twice, so a decision that resolves at the capture edge
+       could be taken one way by each array.
+     - serious
+     - One register per decision. The N driver takes its output, the P driver its inverse,
+       and code[9:1] is loaded from it.
+     - The logic bench checks after every clock edge that the two arrays carry one decision.
+       The late-decision run (``make late-decision``, doc/sweeps.md) swept q's edge from 0.31 ns
+       before to 1 ns after the capture edge at slow_cold: no split, every code its decision's
+       ideal code.
+   * - 24
+     - The 1.32 V rows were not yet shown out of reach; cb dipped below vss at turn-on.
+     - moderate
+     - MP6 is twice as long, so g draws its charge through the boot capacitor and MN1 more
+       slowly, and cb dips 34 mV instead of 68 mV at fast_hot. Shaping the DAC's return edge
+       was tried and not kept.
+     - Still open: boot_gate 1.386 V and input_gate 1.354 V at fast_hot on convert. Each attempt
+       is in the design notes on the cb hold and on the DAC return edge, and the rows stand on
+       the pending list with their best figures. screen_stress is not moved by the frame.
+   * - 25
+     - A return in T0 left 4.4 ns of tracking, and its kick did not settle before the
+       sampling edge.
+     - serious
+     - Tracking runs 10 ns from the falling edge of T11, and the return comes on the rising
+       edge of T0.
+     - convert at slow_cold: 6.64 ns of tracking left after the return starts. The model's
+       sampler deck steps the drivers from the previous sample's code to the reset code at the
+       frame's time (sndr).
+   * - 26
+     - A gate after the single decision register had no room in the 0.9 ns to the DAC pins.
+     - serious
+     - The decode is the first gate of cdac_driver's predriver (NOR3 for bit 8, OAI211 for the
+       others). The decision registers stay on the ungated clock, and the clock tree is built
+       of sg13g2_buf_4 (design note on one register per decision).
+     - flow_setup and flow_hold (the flow), logic_dac_delay and cosim_dac_delay, which now
+       also time park from the rising edge of T0, and dac_settle at every corner.
+   * - 27
+     - A reset in mid-frame returned the DAC under open switches.
+     - serious
+     - rst_n sets sample_en and clears comp_en at once, so the switches follow the clock. The
+       DAC registers hold until the next rising edge, where park returns the DAC while the
+       switches conduct, and clear under park at the falling edge after it.
+     - The reset test (no unknown output one clock period after rst_n falls), the logic
+       bench's check that the DAC never returns while the switches are open, and the steps
+       bench's reset during a full-scale step.
+   * - 28
+     - The top-plate parasitic has 0.25 fF of margin, most of it an estimate.
+     - serious for the drawn front end
+     - The drawing budget of the plan, built with the drawn front end.
+     - Open: top_parasitic on the schematic estimate until the front end is drawn.
+   * - 29
+     - CI took 33 minutes on 8 cores.
+     - serious
+     - convert runs with the lower pivot threshold, and each new row runs at its binding
+       corner only, with the reason in the row.
+     - The timed clean-clone CI run in the closing note.
+   * - 35
+     - The README had no table of results.
+     - minor
+     - The README opens with what intrip is, its block diagram and a table of the main
+       figures, each with its run.
+     - Read.
 
 Departures
 ----------

@@ -36,9 +36,11 @@ export SETUP_SLACK_MARGIN = 0.02
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Build the tree of sg13g2_buf_2 without dummy loads, because the clock network
-# draws much of the logic's power and needs no more drive at 200 MHz.
-export CTS_BUF_LIST = sg13g2_buf_2
+# Build the tree of sg13g2_buf_4 without dummy loads. A tree of sg13g2_buf_2 is
+# 0.09 ns later at the slow corner, which the decision register's inverted output
+# to the P driver cannot spare; no dummy loads, because the clock network draws
+# much of the logic's power.
+export CTS_BUF_LIST = sg13g2_buf_4
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
   -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load

@@ -16,9 +16,21 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n phi_t}]
 set_driving_cell -lib_cell sg13g2_inv_2 -pin Y [get_ports q]
 
-# One load covers every output: the bit 8 predriver of cdac_driver is 6 um of
-# gate (about 9 fF), and the code pins carry 10 fF in the rig.
+# loads
+# The code pins carry 10 fF in the rig. Each DAC line drives the first gates of
+# cdac_driver at about 1.5 fF per um of gate plus 3 fF of wire: decision and
+# decision_b reach one driver, the other lines both.
 set_load 0.010 [all_outputs]
+set_load 0.006 [get_ports {decision[6] decision_b[6] decision[5] decision_b[5] decision[4] decision_b[4]}]
+set_load 0.006 [get_ports {decision[3] decision_b[3] decision[2] decision_b[2] decision[1] decision_b[1] decision[0] decision_b[0]}]
+set_load 0.053 [get_ports park_b]
+set_load 0.033 [get_ports park]
+set_load 0.033 [get_ports {pending[8]}]
+set_load 0.024 [get_ports {pending[7]}]
+set_load 0.017 [get_ports {decision[8] decision_b[8]}]
+set_load 0.018 [get_ports {tested[7]}]
+set_load 0.014 [get_ports {pending[6]}]
+set_load 0.011 [get_ports {decision[7] decision_b[7]}]
 
 # comparator decision
 # q is valid 2.2 ns after the rising edge (strobe 0.4 ns plus the 1.8 ns delay
@@ -34,19 +46,28 @@ set tester_skew 1.0
 set_input_delay -clock clk -max $tester_skew [get_ports {rst_n phi_t}]
 set_input_delay -clock clk -min 0 [get_ports {rst_n phi_t}]
 
-# DAC bits
+# DAC lines
 # They step on the falling edge and must reach the pins within 0.9 ns of it,
 # which leaves the DAC 2.0 ns before the next strobe.
 set dac_budget 0.9
-set_output_delay -clock clk -clock_fall -max [expr {$clk_period - $dac_budget}] [get_ports {dac_p[*] dac_n[*]}]
-set_output_delay -clock clk -clock_fall -min 0 [get_ports {dac_p[*] dac_n[*]}]
+set dac_lines [get_ports {decision[*] decision_b[*] pending[*] tested[*] park park_b}]
+set_output_delay -clock clk -clock_fall -max [expr {$clk_period - $dac_budget}] $dac_lines
+set_output_delay -clock clk -clock_fall -min 0 $dac_lines
+
+# park returns the DAC from the rising edge of T0, with the same 0.9 ns. Without
+# this bound the half period to the next falling edge would be taken as its budget.
+# The output delay above is subtracted from a maximum delay, so a full period here
+# leaves 0.9 ns.
+set_max_delay $clk_period -rise_from [get_clocks clk] -to $dac_lines
 
 # enables for clock_gen
-# clock_gen takes both on its next rising edge, sample_en a period after its
-# launch and comp_en half a period after. Its clock buffer and latch input
-# need them 0.3 ns ahead of the edge at the pin.
-set_output_delay -clock clk -max 0.3 [get_ports {sample_en comp_en}]
-set_output_delay -clock clk -min 0 [get_ports {sample_en comp_en}]
+# comp_en is latched by clock_gen's strobe and must block tracking before the
+# next rising edge. sample_en opens the clock into tracking in T1, so it must be
+# high 0.3 ns before the falling edge that samples.
+set_output_delay -clock clk -max 0.3 [get_ports comp_en]
+set_output_delay -clock clk -min 0 [get_ports comp_en]
+set_output_delay -clock clk -clock_fall -max 0.3 [get_ports sample_en]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports sample_en]
 
 # results to the tester
 # The tester samples code and valid on the next rising edge, with the same

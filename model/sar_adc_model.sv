@@ -16,8 +16,11 @@ module sar_adc_model (
 
     logic       q;
     logic       sample_en, comp_en;
+    logic       park, park_b;
+    logic [7:0] tested;
+    logic [8:0] pending, decision, decision_b;
     logic [8:0] dac_p, dac_n;
-    logic       held, sample, clock_late, enable, strobe;
+    logic       sample, clock_late, enable, strobe;
     logic       outp, outn;
     real        vsp, vsn, vtopp, vtopn, vcinp, vcinn;
     real        strobe_delay;
@@ -27,16 +30,20 @@ module sar_adc_model (
     sar_ctrl control (
         .clk(clk), .rst_n(rst_n), .q(q), .phi_t(phi_t),
         .sample_en(sample_en), .comp_en(comp_en),
-        .dac_p(dac_p), .dac_n(dac_n),
+        .park(park), .park_b(park_b), .tested(tested), .pending(pending), .decision(decision), .decision_b(decision_b),
         .code(code), .valid(valid)
     );
 
-    // gate the sampling edge as clock_gen does
-    // held is sample_en one rising edge later, so tracking ends at the falling edge of T1.
-    always @(posedge clk)
-        held <= sample_en;
+    // decode the bottom plates as cdac_driver's first gates do
+    // The P array takes the inverted decision. Bit 8 rests high, the others low.
+    assign dac_p[8]   = park || pending[8] || decision_b[8];
+    assign dac_n[8]   = park || pending[8] || decision[8];
+    assign dac_p[7:0] = {8{park_b}} & tested & (pending[7:0] | decision_b[7:0]);
+    assign dac_n[7:0] = {8{park_b}} & tested & (pending[7:0] | decision[7:0]);
 
-    assign sample = sample_en && !comp_en && (clk || !held);
+    // gate the sampling edge as clock_gen does
+    // sample_en is high in T1 only, so tracking ends at the falling edge of T1.
+    assign sample = !comp_en && (clk || !sample_en);
 
     // strobe 0.4 ns after each rising edge while comp_en is high
     // comp_en is latched while the delayed clock is high, so a change at the falling edge

@@ -52,6 +52,45 @@ module tb_logic;
         vinn = VCM - 0.5 * vd;
     endtask
 
+    // check the two arrays after every clock edge
+    // A decided bit sits high on one array and low on the other, an undecided bit at the
+    // same level on both. The DAC may return to the reset code only while the switches
+    // conduct. Reset's first half period leaves the registers unknown, so checks start later.
+    int array_checks = 0;
+    logic [8:0] last_p = 'x;
+    logic [8:0] last_n = 'x;
+    localparam logic [8:0] DAC_RESET = 9'b1_0000_0000;
+
+    task automatic check_arrays();
+        logic decided, on_p, on_n, open_bit;
+        array_checks++;
+        for (int i = 0; i <= 8; i++) begin
+            on_p     = dut.dac_p[i];
+            on_n     = dut.dac_n[i];
+            open_bit = dut.pending[i];
+            decided  = !dut.park && !open_bit && (i == 8 || dut.tested[i]);
+            if (on_p === 1'bx || on_n === 1'bx || open_bit === 1'bx || decided === 1'bx)
+                fail($sformatf("bit %0d of the arrays is unknown", i));
+            else if (decided && on_p === on_n)
+                fail($sformatf("bit %0d decided but at %b on both arrays", i, on_p));
+            else if (!decided && on_p !== on_n)
+                fail($sformatf("bit %0d undecided but %b on P and %b on N", i, on_p, on_n));
+        end
+    endtask
+
+    always @(clk)
+        if ($realtime > 10.0) begin
+            #1.0 check_arrays();
+        end
+
+    always @(dut.dac_p or dut.dac_n) begin
+        if ({dut.dac_p, dut.dac_n} === {DAC_RESET, DAC_RESET} && (^{last_p, last_n}) !== 1'bx
+                && {last_p, last_n} !== {DAC_RESET, DAC_RESET} && dut.sample !== 1'b1)
+            fail("the DAC returned to the reset code under open switches");
+        last_p = dut.dac_p;
+        last_n = dut.dac_n;
+    end
+
     // result of the last frame, due at the next T0
     bit         pending = 1'b0;
     logic [9:0] pending_code;
@@ -203,7 +242,7 @@ module tb_logic;
         convert(-0.3333, "first frame after reset in a screen frame");
         flush();
 
-        $display("tb_logic: %0d frames checked", checks);
+        $display("tb_logic: %0d frames checked, arrays checked %0d times", checks, array_checks);
         $display("failures = %0d", failures);
         $finish;
     end

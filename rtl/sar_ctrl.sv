@@ -9,55 +9,56 @@ module sar_ctrl (
     input  logic       phi_t,
     output logic       sample_en,
     output logic       comp_en,
-    output logic [8:0] dac_p,
-    output logic [8:0] dac_n,
+    output logic       park,
+    output logic       park_b,
+    output logic [7:0] tested,
+    output logic [8:0] pending,
+    output logic [8:0] decision,
+    output logic [8:0] decision_b,
     output logic [9:0] code,
     output logic       valid
 );
 
     localparam logic [3:0] LAST = 4'd11;
-    localparam logic [8:0] DAC_RESET = 9'b1_0000_0000;
 
     logic [3:0] period;
     logic       screen;
     logic       screened;
+    logic       armed;
 
-    // DAC steps that do not depend on q
-    // They are kept apart, so that q meets only the last gate before each DAC
-    // register: q arrives 0.3 ns before the falling edge at the slow corner.
+    // decision terms that do not depend on q
+    // They are kept apart, so that q meets only the select in front of each
+    // decision register: q arrives 0.3 ns before the falling edge at the slow corner.
     (* keep *) logic [8:0] take;
-    (* keep *) logic [8:0] hold_p;
-    (* keep *) logic [8:0] hold_n;
+    (* keep *) logic [8:0] hold;
+    logic live;
     always_comb begin
+        live = armed && (period != 4'd0 || !rst_n);
         for (int bit_index = 0; bit_index < 9; bit_index++) begin
             take[bit_index] = (period == 4'(10 - bit_index)) && !screen;
-            hold_p[bit_index] = (period == LAST) ? DAC_RESET[bit_index]
-                : ((bit_index < 8 && period == 4'(9 - bit_index) && !screen) || dac_p[bit_index]);
-            hold_n[bit_index] = (period == LAST) ? DAC_RESET[bit_index]
-                : ((bit_index < 8 && period == 4'(9 - bit_index) && !screen) || dac_n[bit_index]);
+            hold[bit_index] = decision[bit_index] && live;
         end
     end
 
-    // select each bit's decision or its held value
-    // The bits that reset to 1 are held inverted, so every DAC register resets
-    // to 0. The kit has no set flip-flop, and the inverter that synthesis would
-    // put in front of the register lands on q's path.
-    localparam logic [8:0] INVERTED = DAC_RESET;
-    logic [8:0] state_p;
-    logic [8:0] state_n;
-    logic [8:0] next_p;
-    logic [8:0] next_n;
-    assign dac_p = state_p ^ INVERTED;
-    assign dac_n = state_n ^ INVERTED;
+    // one register per decision
+    // Both arrays and the code take this register, the N array its output and the
+    // P array the other, so a decision that resolves at the capture edge is taken
+    // one way by both. It clears in T0, so that at the edge that decides the bit the
+    // P line falls from 1 and the N line rises from 0 only, each at most delayed
+    // against pending's fall and never a pulse on the P plate.
+    logic [8:0] next_decision;
     for (genvar bit_index = 0; bit_index < 9; bit_index++) begin : step
-        if (INVERTED[bit_index]) begin : stored_inverted
-            dac_select select_p (.take(take[bit_index]), .decision(q), .hold(!hold_p[bit_index]), .next(next_p[bit_index]));
-            dac_select_inverted select_n (.take(take[bit_index]), .decision(q), .hold(!hold_n[bit_index]), .next(next_n[bit_index]));
-        end else begin : stored
-            dac_select_inverted select_p (.take(take[bit_index]), .decision(q), .hold(hold_p[bit_index]), .next(next_p[bit_index]));
-            dac_select select_n (.take(take[bit_index]), .decision(q), .hold(hold_n[bit_index]), .next(next_n[bit_index]));
-        end
+        dac_select select (.take(take[bit_index]), .decision(q), .hold(hold[bit_index]),
+                           .next(next_decision[bit_index]));
     end
+    assign decision_b = ~decision;
+
+    // bit states for the predrivers
+    // A bit is pending until it takes its decision, and bit k is set for its test at
+    // the edge that decides bit k+1. tested is the next bit's pending line inverted,
+    // which saves eight registers' clock power; it fits the 0.9 ns to the DAC pins
+    // behind the clock tree of sg13g2_buf_4, like decision_b.
+    assign tested = ~pending[8:1];
 
     // the code's last bit, the decision or the screened state
     logic take_code;
@@ -68,7 +69,9 @@ module sar_ctrl (
     dac_select select_code (.take(take_code), .decision(q), .hold(hold_code), .next(next_code));
 
     // count periods T0 to T11 on the rising edge
-    // Reset parks the counter in T0, so the first frame after reset tracks and converts.
+    // Reset parks the counter in T0 and sets sample_en and clears comp_en at once, so
+    // the sampling switches follow the clock: they conduct in each high phase, and
+    // the boot capacitors recharge in each low phase, from power-up on.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             period    <= 4'd0;
@@ -76,18 +79,43 @@ module sar_ctrl (
             valid     <= 1'b0;
         end else begin
             period    <= (period == LAST) ? 4'd0 : period + 4'd1;
-            sample_en <= (period == LAST) || (period == 4'd0);
+            sample_en <= (period == 4'd0) && !screen;
             valid     <= (period == LAST);
         end
     end
 
+    // park the DAC at the reset code in T0 and in reset
+    // park rises with T0, or with the first rising edge in reset, while the switches
+    // conduct, and the decided bits clear under it half a period later. Both
+    // polarities leave their own registers, kept apart from valid.
+    (* keep *) logic park_hold;
+    (* keep *) logic park_b_hold;
+    always_ff @(posedge clk) begin
+        park_hold   <= (period == LAST) || !rst_n;
+        park_b_hold <= (period != LAST) && rst_n;
+    end
+    assign park = park_hold;
+    assign park_b = park_b_hold;
+
+    // see reset only at a rising edge
+    // From an assertion of rst_n to the next rising edge the DAC registers hold, live
+    // stays high, so the plates never move under open switches. They clear at the
+    // falling edge after it, under park.
+    always_ff @(posedge clk)
+        armed <= rst_n;
+
     // take decisions and step the DAC on the falling edge
-    // The edge that ends T(k+1) registers decision k. Bit 9-k takes the decision and bit 8-k is set for the next test.
+    // The edge that ends T(k+1) registers decision k into bit 9-k, sets bit 8-k for the
+    // next test and leaves the final code in place through T11.
+    always_ff @(negedge clk) begin
+        decision <= next_decision;
+        for (int bit_index = 0; bit_index < 9; bit_index++)
+            pending[bit_index] <= !(live && (!pending[bit_index] || take[bit_index]));
+    end
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             comp_en  <= 1'b0;
-            state_p  <= '0;
-            state_n  <= '0;
             code     <= '0;
             screen   <= 1'b0;
             screened <= 1'b0;
@@ -105,20 +133,15 @@ module sar_ctrl (
                 screened <= q;
 
             // load the code half a period ahead of valid
-            // dac_n still holds decisions 1 to 9 at this edge. Taking the code
-            // here saves a second bank of ten registers.
             if (period == LAST)
-                code[9:1] <= screen ? 9'b0 : dac_n;
+                code[9:1] <= screen ? 9'b0 : decision;
             code[0] <= next_code;
-
-            state_p <= next_p;
-            state_n <= next_n;
         end
     end
 
 endmodule
 
-// One DAC bit's next state
+// One decision register's next state
 // Kept as its own module through synthesis, so that the decision enters the
 // last gate before the register and no logic is merged behind it.
 (* keep_hierarchy *)
@@ -130,18 +153,5 @@ module dac_select (
 );
 
     assign next = take ? decision : hold;
-
-endmodule
-
-// One DAC bit's next state, from the inverted decision
-(* keep_hierarchy *)
-module dac_select_inverted (
-    input  logic take,
-    input  logic decision,
-    input  logic hold,
-    output logic next
-);
-
-    assign next = take ? !decision : hold;
 
 endmodule

@@ -16,18 +16,29 @@ namespace eval model {
     variable overdrives_mv {0.3 1 3 10 30 60 100}
     variable fit_mv {1 60}
 
-    # Sample the real tone every 3/32 of its period (11.3 ns), 2 instants to settle first.
-    # The 32 instants then fall on 32 evenly spread phases of the tone within 360 ns, a
-    # coherent record whose third harmonic lands in its own bin. Each keeps the real 6.6 ns
-    # of tracking at the real slope of the tone, so the switch's signal-dependent lag is
-    # the converter's. Only the hold is shorter than a frame.
-    variable record_points 32
-    variable record_cycles 3
+    # Sample the real tone every 4/31 of its period (15.5 ns), 2 instants to settle first.
+    # The 31 instants then fall on 31 evenly spread phases of the tone within 480 ns, a
+    # coherent record whose third harmonic lands in its own bin. Each keeps the real frame
+    # from the fall of join at the end of T11 to the sampling edge at the fall of T1, at the
+    # real slope of the tone, so the switch's signal-dependent lag is the converter's. Only
+    # the hold is shorter than a frame.
+    variable record_points 31
+    variable record_cycles 4
     variable settle_points 2
-    variable track_ns 6.6
+    variable break_ns 0.5
+    variable track_ns 10.0
     variable held_read_ns 0.65
-    variable join_delay_ns 0.85
-    variable join_early_ns 0.4
+    variable join_delay_ns 0.8
+
+    # The logic's lines reach the drivers 0.9 ns after their clock edge, so park returns
+    # the DAC to the reset code 0.9 ns into T0 and leaves the tracking budget's 6.6 ns
+    # before the sampling edge. The DAC takes the held sample's code after join and must
+    # settle there before join breaks.
+    variable return_ns 3.4
+    variable load_ns 1.0
+    variable settle_min_ns 3.0
+    variable driver_ohm 100
+    variable driver_edge_ps 40
 
     # converter timing and test tone
     variable bench_clock_hz 200e6
@@ -35,6 +46,7 @@ namespace eval model {
     variable tone_bin 511
     variable tone_points 1024
     variable tone_dbfs -1.0
+    variable tone_phase_deg 10
 
     # fixed model runs
     variable seed 1
@@ -511,7 +523,6 @@ proc model::delay_at {context trip overdrive_mv} {
     return [dict get $result delay_ns]
 }
 
-# one side's sampling network on a coherent tone
 # the comparator in reset, as the load on cin of the sampler and cin decks
 namespace eval model {
     variable comparator_load {vclk clk0 0 0
@@ -526,23 +537,138 @@ cinn inn 0 2.1p
 xcomparator cin inn clkc clkcb phi_t q qb vdd 0 comparator}
 }
 
+# ideal code of a differential input, with the thresholds at whole LSBs
+proc model::ideal_code {vdiff lsb} {
+    set vdiff [number $vdiff "differential input"]
+    set lsb [number $lsb "LSB"]
+    if {$lsb <= 0} {
+        error "LSB must be positive, got $lsb"
+    }
+    return [expr {max(0, min(1023, entier(floor($vdiff / $lsb)) + 512))}]
+}
+
+# the P array's word for a code
+# The P array takes the inverted decisions, and the last decision moves no weight.
+proc model::positive_word {code} {
+    if {![string is entier -strict $code] || $code < 0 || $code > 1023} {
+        error "code is not a 10-bit integer: {$code}"
+    }
+    return [expr {511 - ($code >> 1)}]
+}
+
+# the P array's word in each deck period, from the ideal code of the sample held one
+# period earlier, with the input in units of VREF
+proc model::previous_words {count period_ns edge_ns tone_hz fraction phase_deg} {
+    if {![string is entier -strict $count] || $count < 1} {
+        error "word count is not a positive integer: {$count}"
+    }
+    foreach value [list $period_ns $edge_ns $tone_hz $fraction $phase_deg] {
+        number $value "tone or timing"
+    }
+    if {$period_ns <= 0 || $tone_hz <= 0} {
+        error "period and tone frequency must be positive"
+    }
+    set pi [expr {acos(-1)}]
+    set words {}
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {(($k - 1) * $period_ns + $edge_ns) * 1e-9}]
+        set vdiff [expr {2.0 * $fraction * sin(2.0 * $pi * $tone_hz * $time + $phase_deg * $pi / 180.0)}]
+        lappend words [positive_word [ideal_code $vdiff [expr {2.0 / 1024}]]]
+    }
+    return $words
+}
+
+# cdac_driver inputs, one word a deck period, each input from its own source
+proc model::driver_sources {words period_ns} {
+    variable return_ns
+    variable track_ns
+    variable load_ns
+    variable driver_ohm
+    variable driver_edge_ps
+    variable bench_clock_hz
+    foreach word $words {
+        if {![string is entier -strict $word] || $word < 0 || $word > 511} {
+            error "DAC word is not a 9-bit integer: {$word}"
+        }
+    }
+    if {[llength $words] == 0} {
+        error "no DAC words"
+    }
+    set edge [expr {$driver_edge_ps * 1e-3}]
+    set clock_ns [expr {1e9 / $bench_clock_hz}]
+    set clear [expr {$return_ns + $clock_ns / 2.0}]
+    set load [expr {$track_ns + $load_ns}]
+    set lines {}
+
+    # park from the rising edge of T0 to that of T1
+    set timing [format "%.6gn %.6gn %.6gn %.6gn %.9gn" $return_ns $edge $edge [expr {$clock_ns - $edge}] $period_ns]
+    lappend lines "vpark parks 0 pulse(0 {vdd} $timing)" "rpark parks park $driver_ohm"
+    lappend lines "vparkb parkbs 0 pulse({vdd} 0 $timing)" "rparkb parkbs park_b $driver_ohm"
+
+    # hold p high and t low from the falling edge of T0 to the load
+    set timing [format "%.6gn %.6gn %.6gn %.6gn %.9gn" $clear $edge $edge [expr {$load - $clear - $edge}] $period_ns]
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        lappend lines "vp$bit p${bit}s 0 pulse(0 {vdd} $timing)" "rp$bit p${bit}s p$bit $driver_ohm"
+    }
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend lines "vt$bit t${bit}s 0 pulse({vdd} 0 $timing)" "rt$bit t${bit}s t$bit $driver_ohm"
+    }
+
+    # Clear d with p and t, then step it to the next word at the load. The P array takes
+    # the inverted decision, so its cleared lines are high.
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        set level [expr {([lindex $words 0] >> $bit) & 1 ? {{vdd}} : 0}]
+        set points [list "0 $level"]
+        for {set k 0} {$k < [llength $words]} {incr k} {
+            set start [expr {$k * $period_ns}]
+            lappend points [format "%.9gn %s %.9gn {vdd}" [expr {$start + $clear}] $level [expr {$start + $clear + $edge}]]
+            if {$k + 1 < [llength $words]} {
+                set level [expr {([lindex $words $k+1] >> $bit) & 1 ? {{vdd}} : 0}]
+                lappend points [format "%.9gn {vdd} %.9gn %s" [expr {$start + $load}] [expr {$start + $load + $edge}] $level]
+            }
+        }
+        set text "vd$bit d${bit}s 0 pwl("
+        for {set first 0} {$first < [llength $points]} {incr first 4} {
+            append text [join [lrange $points $first [expr {$first + 3}]] " "] "\n+ "
+        }
+        lappend lines "[string range $text 0 end-3])" "rd$bit d${bit}s d$bit $driver_ohm"
+    }
+    return [join $lines \n]
+}
+
+# one side's sampling network on a coherent tone
 proc model::sampler_deck {header netlist root} {
     variable record_points
     variable record_cycles
     variable settle_points
+    variable break_ns
     variable track_ns
     variable held_read_ns
     variable join_delay_ns
-    variable join_early_ns
+    variable return_ns
+    variable load_ns
+    variable settle_min_ns
+    variable tone_phase_deg
+    variable bench_clock_hz
     lassign [tone] tone_hz amplitude_fraction
     set period_ns [expr {$record_cycles / $tone_hz / $record_points * 1e9}]
+    if {$period_ns - $track_ns - $load_ns < $settle_min_ns} {
+        error [format "a %.4g ns record period leaves the DAC less than %.4g ns to settle" $period_ns $settle_min_ns]
+    }
+    if {$return_ns <= $break_ns || $return_ns + 1e9 / $bench_clock_hz >= $track_ns
+        || $held_read_ns >= $join_delay_ns || $load_ns <= $join_delay_ns} {
+        error "the sampler's frame times are out of order"
+    }
     variable comparator_load
     set points [expr {$record_points + $settle_points}]
+    set words [previous_words $points $period_ns $track_ns $tone_hz $amplitude_fraction $tone_phase_deg]
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @COMPARATOR_LOAD@ $comparator_load \
         @PERIOD@ [format %.9g $period_ns] @FIN@ [format %.9g $tone_hz] @AMP@ [format %.9g $amplitude_fraction] \
-        @TRACK@ [format %.6g [expr {$track_ns - 0.05}]] \
+        @PHASE@ [format %.6g $tone_phase_deg] @DRIVERS@ [driver_sources $words $period_ns] \
+        @BREAK@ [format %.6g $break_ns] \
+        @TRACK@ [format %.6g [expr {$track_ns - $break_ns - 0.05}]] \
         @JOIN@ [format %.6g [expr {$track_ns + $join_delay_ns}]] \
-        @JOINWIDTH@ [format %.6g [expr {$period_ns - $track_ns - $join_delay_ns - $join_early_ns - 0.05}]] \
+        @JOINWIDTH@ [format %.6g [expr {$period_ns - $track_ns - $join_delay_ns - 0.05}]] \
         @READ@ [format %.6g [expr {($track_ns + $held_read_ns) * 1e-9}]] \
         @POINTS@ $points @STOP@ [format %.6g [expr {$points * $period_ns}]]] {* model bench sampler run, written by scripts/model.tcl
 .include @HEADER@
@@ -563,11 +689,11 @@ rcm cm0 vcm 5
 ccm vcm 0 1n
 
 * one side of the -1 dBFS tone through 50 ohm
-vin0 in0 0 sin({vcm} {amp} {fin} 0 0 10)
+vin0 in0 0 sin({vcm} {amp} {fin} 0 0 @PHASE@)
 rin in0 vin 50
 
-* track 6.6 ns, then join after the break
-vsample sample0 0 pulse(0 {vdd} 0 50p 50p @TRACK@n {period})
+* break join at the end of T11, track to the fall of T1, then join again
+vsample sample0 0 pulse(0 {vdd} @BREAK@n 50p 50p @TRACK@n {period})
 rsample sample0 sample 50
 csample sample 0 20f
 vjoin join0 0 pulse(0 {vdd} @JOIN@n 50p 50p @JOINWIDTH@n {period})
@@ -576,18 +702,11 @@ cjoin join 0 15f
 xswitch vin top sample vdd 0 bootstrap_switch
 xinput top cin sample join vcm vdd 0 comp_input
 
-* the array at the reset code
-vd8 d8 0 {vdd}
-vd7 d7 0 0
-vd6 d6 0 0
-vd5 d5 0 0
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
+* the array at the previous sample's code until it returns to the reset code
+@DRIVERS@
 xarray top b8 b7 b6 b5 b4 b3 b2 b1 b0 0 cdac_array
-xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 cdac_driver
+xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 t7 t6 t5 t4 t3 t2 t1 t0
++ p8 p7 p6 p5 p4 p3 p2 p1 p0 park park_b b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 cdac_driver
 
 * the comparator in reset loads cin
 @COMPARATOR_LOAD@
@@ -597,7 +716,7 @@ xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 vref vdd 0 cdac_dr
 .control
 set num_threads=1
 set numdgt=10
-save v(top) v(vin) v(sample) v(join) v(cin) v(xswitch.g)
+save v(top) v(vin) v(sample) v(join) v(cin) v(xswitch.g) v(b8) v(b7) v(b0)
 tran 10p @STOP@n
 let k = 0
 while k lt @POINTS@
@@ -609,7 +728,7 @@ while k lt @POINTS@
   print held_volt
   let k = k + 1
 end
-wrdata sampler_wave v(top) v(vin) v(sample) v(join) v(cin) v(xswitch.g)
+wrdata sampler_wave v(top) v(vin) v(sample) v(join) v(cin) v(xswitch.g) v(b8) v(b7) v(b0)
 .endc
 .end
 }]
@@ -750,9 +869,10 @@ proc model::main {} {
     write_file $cin_path [cin_deck $header $netlist $root]
     set cin_ff [figure [ngspice $cin_path] cin_ff]
 
-    # Sample one side only. The two sides are the same circuit at the same reset code,
-    # driven in antiphase, so the other side's record is this one half a record later:
-    # even orders cancel in the difference and odd orders and the gain are this side's.
+    # Sample one side only. The other side is the same circuit driven in antiphase, and
+    # its array returns from its own code, which is within one unit of this side's for the
+    # inverted input. Even orders cancel in the difference, and odd orders and the gain
+    # are this side's.
     puts "model: sampler, $record_points held samples over $record_cycles tone periods"
     set sampler_path [file join $directory sampler.sp]
     write_file $sampler_path [sampler_deck $header $netlist $root]

@@ -5,8 +5,9 @@ namespace eval routed {}
 
 # port order of the subcircuit, as circuits/sar_adc.spice instantiates it
 proc routed::port_order {} {
-    set ports {clk rst_n q phi_t sample_en comp_en}
-    foreach bus {dac_p dac_n} {
+    set ports {clk rst_n q phi_t sample_en comp_en park park_b}
+    for {set bit 7} {$bit >= 0} {incr bit -1} { lappend ports tested$bit }
+    foreach bus {pending decision decision_b} {
         for {set bit 8} {$bit >= 0} {incr bit -1} { lappend ports $bus$bit }
     }
     for {set bit 9} {$bit >= 0} {incr bit -1} { lappend ports code$bit }
@@ -192,7 +193,7 @@ proc routed::write {cells caps pin_orders path source} {
     puts $handle "* capacitor to vss. Fill cells are left out. The kit's cells are supplied by name."
     puts $handle ""
     puts $handle ".subckt sar_ctrl [join [lrange $ports 0 5]]"
-    foreach {first last} {6 14 15 23 24 33 34 36} {
+    foreach {first last} {6 7 8 15 16 24 25 33 34 42 43 52 53 55} {
         puts $handle "+ [join [lrange $ports $first $last]]"
     }
     puts $handle ""

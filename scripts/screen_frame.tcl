@@ -61,7 +61,7 @@ proc screen_frame::wrong_reads {codes steps} {
     return $wrong
 }
 
-# differential input of each frame, held from 10 ns after the previous sampling edge
+# differential input of each frame, stepped at the end of T3 of the screen frame before it
 proc screen_frame::input_source {name side steps} {
     variable frame_ns
     set sign [expr {$side eq "p" ? 1 : -1}]

@@ -14,7 +14,7 @@ test "kit pin order, continuation lines joined" {
 
 test "cells and escaped names from the Verilog" {
     set cells [routed::read_verilog $netlist_case]
-    same [llength $cells] 34
+    same [llength $cells] 53
     same [lindex $cells 1] {sg13g2_dfrbpq_1 {decisions[0]$_DFF_NN0_} {RESET_B rst_n D {decisions[0]} Q net1 CLK clk}}
 }
 
@@ -23,7 +23,7 @@ test "wire capacitance from the SPEF name map, in farads" {
     near [dict get $caps q] 2.1e-15 1e-20
     near [dict get $caps decisions\[0\]] 1.5e-15 1e-20
     near [dict get $caps net1] 12.3e-15 1e-20
-    near [dict get $caps dac_p\[8\]] 0.5e-15 1e-20
+    near [dict get $caps pending\[8\]] 0.5e-15 1e-20
     near [dict get [routed::read_spef [string map {"*C_UNIT 1 PF" "*C_UNIT 1 FF"} $spef_case]] net1] 12.3e-18 1e-23
 }
 
@@ -33,13 +33,13 @@ test "subcircuit ports in the converter's order, one wire a net" {
         [routed::pin_orders $kit_case] $path "a test case"]
     set text [routed::slurp $path]
     file delete $path
-    same $result {34 37}
+    same $result {53 56}
     set header [regsub -all {\n\+} [lindex [regexp -inline {\.subckt sar_ctrl[^\n]*(\n\+[^\n]*)*} $text] 0] ""]
     same [lrange $header 2 end] [routed::port_order]
     if {![regexp {\nx1 n_net1 clk n_decisions_0_ rst_n vdd vss sg13g2_dfrbpq_1\n} $text]} {
         error "flip-flop line not found"
     }
-    if {![regexp {\ncw\d+ n_net1 vss 1.2300e-14\n} $text] || ![regexp {\ncw\d+ dac_p8 vss 5.0000e-16\n} $text]} {
+    if {![regexp {\ncw\d+ n_net1 vss 1.2300e-14\n} $text] || ![regexp {\ncw\d+ pending8 vss 5.0000e-16\n} $text]} {
         error "wire capacitors not found"
     }
     if {![regexp {\nx3 open_3_X clk vdd vss sg13g2_buf_1\n} $text]} {

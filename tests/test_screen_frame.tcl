@@ -59,7 +59,7 @@ test "screen frame: phi_t is low for exactly one period from each screen frame's
     same [string match "*212.550n {vdd} 212.650n 0 217.550n 0 217.650n {vdd}*" $line] 1
 }
 
-test "screen frame: the input steps to the second load after the screen frame's sampling edge" {
+test "screen frame: the input steps to the second load at the end of the screen frame's T3" {
     set line [screen_frame::input_source vinp0 p {{1 1} {0 0}}]
     same [string match "*110.000n {vcm + 1 * 1 * (vref + 30m) / 2} 111.000n {vcm + 1 * -1 * (vref + 30m) / 2})" $line] 1
     set line [screen_frame::input_source vinn0 n {{0 1}}]

@@ -37,13 +37,16 @@ A frame is twelve clock periods, T0 to T11.
 
 | Period | Action |
 |---|---|
-| T0, first half of T1 | Track. The bottom plates sit at the reset code and the comparator inputs at VCM |
-| Falling edge of T1 | Sample. The sampling switches and the VCM reset open |
-| 0.77 to 0.94 ns later | join connects the comparator inputs to the top plates |
+| Falling edge of T11 of the previous frame | The last decision is registered, join falls, and then the sampling switches close onto the top plates near VCM. The DAC keeps the final code |
+| Rising edge of T0 | The DAC returns to the reset code while the plates track (park, about 0.7 ns after the edge) |
+| T0 | valid is high for the previous frame's code |
+| Falling edge of T1 | Sample. The sampling switches and the VCM reset open, set by clock_gen from the clock |
+| About 0.8 ns later | join connects the comparator inputs to the top plates |
 | T2 to T11, high phase | Decisions 1 to 10. The comparator is strobed 0.4 ns after the rising edge and the output latch holds its result |
 | T2 to T10, falling edge | sar_ctrl registers the decision and steps the DAC |
-| Falling edge of T11 | The last decision completes the code, which is loaded, and the DAC returns to the reset code |
-| T0 of the next frame | valid is high |
+| Falling edge of T11 | The last decision completes the code, which is loaded |
+
+The plates track for two clock periods, 10 ns, and at least 6.6 ns of that is left after the DAC has started to return. In a screen frame the switches keep tracking and no sample is taken. rst_n, while low, holds the switches closed and the comparator off, and the DAC registers clear on the first falling clock edge after a rising edge in reset.
 
 ## Screen
 
@@ -148,4 +151,4 @@ Three rows of this design's own review miss at fast_hot, where the supply is its
 | comp_input, every device, gate to source or drain | 1.32 V | 1.36 V at fast_hot | sample, join and comp_input's local nodes swing 10 to 80 mV past a rail at the clock edges |
 | The screen's held state and devices | 1.32 V | 1.35 V at fast_hot | qb swings up to 50 mV past a rail on each write while the sampler's gates sit at the rails |
 
-The pending list also holds two observations that change no code: the DAC returns to the reset code while join is still high, a 0.5 V step under comp_input's series switch, and a screen frame reopens the sampling switches briefly at T2 because comp_en stays low. At the crossings of the ranges, outside CI, the device voltages also pass 1.32 V at ss with 1.32 V and -40 C (doc/sweeps.md).
+At the crossings of the ranges, outside CI, the device voltages also pass 1.32 V at ss with 1.32 V and -40 C (doc/sweeps.md).

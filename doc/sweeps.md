@@ -74,3 +74,67 @@ Each load frame read 1023 or 0, so every screen counted. The good latch returned
 | 9 | 897.4 | 970 | 971 | 1 |
 
 The code error is 1 LSB (the row's limit is 2 LSB), the first conversion's is 0, and the join gap is 0.95 ns. The device voltages of that run were 1.22 V (bootstrap_switch), 1.40 V (its cascode), 1.25 V (comp_input) and 1.14 V (its cascode). The circuits were those committed that morning, before any later change to clock_gen, comp_input or bootstrap_switch.
+
+## Late decisions at slow_cold
+
+Each decision of sar_ctrl is held in one register, which drives the N array's driver directly and the P array's through an inverter, and which also loads the code. `make late-decision` runs the late_decision bench of sweeps/sweeps.toml at slow_cold (ss, 1.08 V, -40 C) to show that a first decision which resolves at its capture edge is still taken one way by both arrays and by the code. The bench simulates the whole converter on the converter rig, with sar_ctrl as the flow's routed netlist on sg13g2_stdcell transistors and the comparator core extracted (comp_preamp, comp_latch and comp_outlatch from `make layout`).
+
+The input is a DC differential voltage on the 0.6 V common mode, 50 ohm per side. The second frame after reset is judged, because the first samples with empty boot capacitors (design note on the first conversion after the supply ramp). In T0 of the second frame, while no strobe can write it, a testbench switch (ideal, open from 97 ns on) presets q to the state opposite to the expected decision and then opens, so that the first decision (bit 8) moves q. The falling clock edge at the end of T2 captures bit 8.
+
+The bench first finds the trip point of bit 8 for each preset, from runs that stop after T2. It reads which latch output rises first and when, and narrows a bracket of ±4 mV over five steps by interpolating on the latch time, which grows by about 0.17 ns for each e-fold less overdrive. It then simulates whole frames at 1 mV, 100, 30, 10 and 3 uV above the trip point with q preset low, and below it with q preset high. Each frame gives the following.
+
+| Result | How it is read |
+|---|---|
+| q edge from capture | q's edge in T2 against the capture edge, both at half supply at the sar_ctrl pins |
+| bp8, bn8 | Bit 8 on the P and N plates 2.4 ns after the capture edge, against vref/2 |
+| Split steps | Decided bits at the same level on both plates, counted at the end of every step from T3 to T11, plus one if the code's top bit differs from bn8 |
+| Code | Read 1 ns after valid |
+| Ideal | 512 if the N array took a 1, 511 otherwise |
+
+The deck runs at reltol=1e-3 and pivtol=1e-20, as the convert_synth deck does, and its voltage and current tolerances were not tightened. Both searches were monotonic down to their last point, and the latch time kept growing toward the trip point, so the simulation resolves decisions down to a few microvolts.
+
+The run of 2026-12-25 from 12:20 to 13:24 (the target's `signoff sim` command on the netlists already built, 64 minutes, two ngspice runs at a time on a shared machine) found the trip point at 932.24 uV with q preset low (the last search input, at which the latch had not resolved by the end of T2, inside a bracket of 931.82 to 938.41 uV) and at 970.69 uV with q preset high (bracket 970.51 to 976.30 uV). The preset moves the trip point by 38 uV, because the output latch's state changes the load on the latch outputs.
+
+| Overdrive (uV) | q edge from capture (ps) | bp8 | bn8 | Split steps | Code | Ideal | Error (LSB) |
+|---|---|---|---|---|---|---|---|
+| +1000 | -314 | 0 | 1 | 0 | 512 | 512 | 0 |
+| -1000 | -237 | 1 | 0 | 0 | 511 | 511 | 0 |
+| +100 | 125 | 1 | 0 | 0 | 511 | 511 | 0 |
+| -100 | 192 | 0 | 1 | 0 | 512 | 512 | 0 |
+| +30 | 378 | 1 | 0 | 0 | 511 | 511 | 0 |
+| -30 | 445 | 0 | 1 | 0 | 512 | 512 | 0 |
+| +10 | 606 | 1 | 0 | 0 | 511 | 511 | 0 |
+| -10 | 667 | 0 | 1 | 0 | 512 | 512 | 0 |
+| +3 | 1007 | 1 | 0 | 0 | 511 | 511 | 0 |
+| -3 | 1001 | 0 | 1 | 0 | 512 | 512 | 0 |
+
+No frame split and every code is its decision's ideal code. At 1 mV, q moves before the capture edge and the register takes the comparator's decision. From 100 uV down, q moves after it and the register keeps q's previous state, which is the other decision, and the rest of the conversion then settles on 511 or 512. This is within 1 LSB of the input's own ideal code, because the input lies within 1 LSB of bit 8's threshold. In the frame at +100 uV the register's data input rose 40 ps before the register's own clock (both at half supply at the register), and the register still held 0, with decision8 and decision_b8 within 10 mV of their rails. q moves as late as 1.0 ns after the capture edge at 3 uV, after the strobe has ended, and the next decision at the end of T3 is not disturbed.
+
+The run used the flow's netlist of sar_ctrl as it stood at 12:20, in which reset held sample_en low, and the cells of that time, before a later change to bootstrap_switch. The logic was then changed to set sample_en in reset and routed again. In that routing the select in front of the bit-8 register takes q behind the buffer on the q pin, so q reaches the register's data input 0.36 to 0.38 ns after the pin, where it took 0.19 ns before. `make late-decision` was not run again on the new netlist. Hand-run copies of the bench's deck on it, at 150 and 200 uV from the trip points above, gave the following (the comparator core and the other cells as in the run above).
+
+| Overdrive (uV) | q edge from capture (ps) | bp8 | bn8 | Split steps | Code | Ideal | Error (LSB) |
+|---|---|---|---|---|---|---|---|
+| +150 | 50 | 1 | 0 | 0 | 511 | 511 | 0 |
+| -150 | 81 | 0 | 1 | 0 | 512 | 512 | 0 |
+| +200 | -6 | 1 | 0 | 0 | 511 | 511 | 0 |
+| -200 | 33 | 0 | 1 | 0 | 512 | 512 | 0 |
+
+None of these frames split either. At +200 uV q moved 6 ps before the capture edge at the pins, but its edge reached the register's data input 9 ps after the register's own clock, and the register held 0, with decision8 and decision_b8 again within 10 mV of their rails. No frame drove the register into its metastable window. On the new netlist that window lies above 200 uV, and reaching it would take an overdrive set to about 1 %.
+
+## Step crossings
+
+The steps bench holds the sampling network of sar_adc on its own: both bootstrap switches, both capacitor arrays with their drivers, both comp_input blocks and clock_gen, with the d_cosim view of sar_ctrl driving the DAC lines and a forced decision line in place of the comparator, which is held in reset. Its inputs alternate between plus and minus full scale, each step 5.5 ns after a sampling edge, so the open switch holds one full scale while its input moves to the other. Two frames convert an input 30 mV beyond minus full scale, as a screen load does, and a reset comes in the third period of a conversion, 2.5 ns after a full-scale step. The bench prints the largest gate and channel voltage of every MOS device in those blocks, and also the frame end: the lead of the DAC return over the start of tracking (return_lead_ns), the same lead for the reset (reset_lead_ns), and the tracking left after the return starts (track_after_return_ns, which must be at least 6.6 ns).
+
+CI runs the bench at fast_hot. `make steps-crossings` runs it at ff_wcs and at ss with 1.32 V and -40 C. Runs of 2026-12-25 after 13:25, on the circuits and the sar_ctrl of that time (sample follows the clock in reset):
+
+| Figure (limit) | fast_hot | ss, 1.32 V, -40 C | ff_wcs |
+|---|---|---|---|
+| steps_boot_gate (1.32 V) | **1.414** | **1.460** | not run |
+| steps_input_gate (1.32 V) | **1.359** | **1.481** | not run |
+| steps_boot_cascode (1.5 V) | 1.361 | **1.525** | not run |
+| steps_soa (1.6 V) | 1.573 | **1.666** | not run |
+| return_lead_ns | 2.60 | 2.60 | not run |
+| reset_lead_ns | 0.22 | 0.24 | not run |
+| track_after_return_ns (6.6 ns) | 7.03 | 6.89 | not run |
+
+Every code was right in both runs. At fast_hot the largest bootstrap_switch term is the switch's own gate to drain (MSW of the n side, 1.41 V), and the largest comp_input terms are MN10 gate to source and MSW gate to drain (1.36 V). The top plates are driven past the rails while the switches track, because the DAC returns under them: with the input 30 mV beyond full scale, one top plate went 0.23 V below ground and the other 40 mV above the 1.32 V supply at fast_hot. The largest term of all is clock_gen's x36p from drain to source (1.57 V). At ss with 1.32 V every row misses: MSW gate to drain on the n side (1.46 V), comp_input's MN9 gate to source (1.48 V), the bootstrap cascode MN5 (1.53 V), and clock_gen's x36n from drain to source (1.67 V), with cdac_driver's MPP3 to MPP5 at 1.63 V, are past the kit's 1.6 V. The power bench at tt (`signoff sim signoff/intrip.toml power --corner tt`, the same afternoon, before the change of sar_ctrl in reset) printed the same terms for the near-Nyquist sine: 1.322 V in bootstrap_switch (power_boot_gate, MSW gate to drain on the n side, just over its 1.32 V), 1.250 V in comp_input, 1.307 V on the bootstrap cascode and 1.454 V on any device. The ff_wcs run was not made on the final bench: two earlier runs at ff_wcs stopped at the time limit, one while the d_cosim view stalled and one on a frame-end measure that found nothing (design note on the steps bench's first runs).

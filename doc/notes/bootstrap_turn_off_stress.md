@@ -70,3 +70,7 @@ Two misses are left after the two attempts. At fast_hot and at the ss crossing, 
 With the top plate starting from 0 V (a 1.05 V step) the switch's gate to drain reaches 1.55 to 1.73 V at every corner, because the gate is boosted before the channel has moved the top plate. The converter's top plate starts near vcm, so the convert bench does not see that case.
 
 The convert bench's term list names the devices of the circuit before attempt 2. Terms 4 and 5 (MN1) read sb where MN1's gate is now sbj, terms 24 and 25 belong to MN11, which is gone, and MPJ and MNJ are not in the list.
+
+## Later change
+
+MP6 is now 0.26 um long, MN5 10 um wide and the boot capacitor 16.25 um square, which halves cb's dip at turn-on at fast_hot and leaves MN5 and the boost at slow_cold as they were. The design note on the boot capacitor's bottom plate at turn-on gives the runs.

@@ -9,3 +9,5 @@ MN11, an NMOS from cb to the input gated by sample itself, now holds cb at the i
 ## Later change
 
 MN11 lifted cb toward the input before g had started to rise, which put up to 1.66 V across MP3 from gate to drain at fast_hot at the start of tracking. MN11 has since been removed, and MN1 now lets go of cb only after g has risen past it. The design note on the bootstrap turn-off stress gives the runs.
+
+The dip that was left after that, about 60 mV at fast_hot, came from MN1's channel resistance while g charged, not from an early release. MP6 is now longer, so g draws its charge more slowly. The design note on the boot capacitor's bottom plate at turn-on gives the runs.
