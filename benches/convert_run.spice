@@ -74,7 +74,7 @@ let low_sum = v(xadc.bp7) + v(xadc.bp6) + v(xadc.bp5) + v(xadc.bp4) + v(xadc.bp3
 + + v(xadc.bn7) + v(xadc.bn6) + v(xadc.bn5) + v(xadc.bn4) + v(xadc.bn3) + v(xadc.bn2) + v(xadc.bn1) + v(xadc.bn0)
 let top_level = 1.5 * vref_end
 let low_level = 7.5 * vref_end
-let lead_min = 1
+let lead_min = 100
 let track_min = 100
 let join_min = 10
 let ends = 0

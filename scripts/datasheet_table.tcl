@@ -37,6 +37,12 @@ namespace eval datasheet {
         screen_stress {extracted comp_outlatch}
         power_codes {schematic, extracted core, routed logic on kit cells}
         screen_frame {schematic, extracted core, 50 kohm opens in the extracted comp_outlatch}
+        power_boot_gate {schematic, extracted core, routed logic on kit cells}
+        power_input_gate {schematic, extracted core, routed logic on kit cells}
+        steps_boot_gate {schematic, d_cosim view of sar_ctrl}
+        steps_input_gate {schematic, d_cosim view of sar_ctrl}
+        steps_boot_cascode {schematic, d_cosim view of sar_ctrl}
+        steps_soa {schematic, d_cosim view of sar_ctrl}
     }
 }
 

@@ -18,11 +18,26 @@ clk -> clock_gen -> sample, join, clkc, clkcb      sample_en, comp_en <---------
 
 Each input is sampled on the top plates of its array by a bootstrapped NMOS switch. The plates track for 10 ns from the falling edge of T11, and the DAC returns to the reset code on the rising edge of T0 while they track, so the first decision is taken on the sampled charge alone. comp_input holds the comparator inputs at VCM while the top plates track and joins them 0.8 ns after the sampling edge, so the comparator's input capacitance does not enter the thresholds. Decisions 2 to 9 set and test on both arrays in complement, and after decision 9 the unit weight has moved on one side only, which gives the last 1 LSB step. sar_ctrl registers each decision once, on the falling clock edge, and both arrays and the code take that register. The sampling edge, join and the comparator strobe (0.4 ns after each rising edge) are gated from the clock on transistors, so the logic's delay never sets an analog edge.
 
+## Main results
+
+Every figure comes from the CI run, the clean-clone `bash .ci/run` named in the datasheet. The binding rows are those with the least margin, and the datasheet keeps the full table.
+
+| Figure | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| Worst code error, eight known inputs | at most 2 LSB | 1 to 2 LSB | every corner, 2 LSB at fast_hot | convert |
+| DAC lines after the clock edge, d_cosim view | at most 0.9 ns | 0.411 to 0.853 ns | every corner, slowest at slow_cold | cosim_delay |
+| Top-plate capacitance outside the array | at most 7 fF | 6.7 to 6.75 fF | every corner | top_parasitic |
+| Largest device voltage in the sampling network at full-scale steps | at most 1.6 V | 1.57 V | fast_hot | steps |
+| bootstrap_switch gate voltages | at most 1.32 V | 1.21 to 1.39 V, **missed** at fast_hot | every corner | convert |
+| SNDR at -1 dBFS near Nyquist | at least 54 dB | 59.2 to 59.4 dB | every corner | model |
+| Power at 16.7 MS/s | at most 650 uW | 628 uW | tt | power |
+| Walden figure of merit | | 49 fJ per conversion step | tt | power and model |
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the frame, the screen procedure and every row of the specification with its limit, its figure, the corners, what it was simulated on and the run that made it.
 
 ## Status
 
-`signoff` is the project's sign-off tool. It judges every figure against the locked limits, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, and is not signed off. signoff/core.toml (the drawn comparator core) passes as a whole. signoff/intrip.toml is open: the device-voltage rows of bootstrap_switch, comp_input and the screen miss at fast_hot, where the supply is itself 1.32 V and the local inverters swing tens of mV past a rail on each edge. Each miss is on the pending list with its best figure and the attempts made, and the datasheet lists them.
+`signoff` is the project's sign-off tool. It judges every figure against the locked limits, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, and is not signed off. signoff/core.toml (the drawn comparator core) passes as a whole. signoff/intrip.toml is open: the 1.32 V device-voltage rows of bootstrap_switch, comp_input and the screen miss at fast_hot on the whole converter and on the steps bench, where the supply is itself 1.32 V and the plates and the local nodes swing past a rail at the DAC's return and at the clock edges. Each miss is on the pending list with its best figure and the attempts made, and the datasheet lists them.
 
 ## Open-defect screen
 

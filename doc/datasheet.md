@@ -143,12 +143,12 @@ The drawn comparator core, from `make doc/core_layout.png`: comp_preamp at the b
 
 ## Not met
 
-Three rows of this design's own review miss at fast_hot, where the supply is itself 1.32 V. Each had three recorded attempts and stays on the pending list with its best figure.
+Five rows of this design's own review miss at fast_hot, where the supply is itself 1.32 V. Each had its own recorded attempts and stays on the pending list with its best figure.
 
 | Row | Limit | Best figure | What is left |
 |---|---|---|---|
-| bootstrap_switch, every device, gate to source or drain | 1.32 V | 1.37 V at fast_hot | sb and sbj swing past a rail from the sample edge's feedthrough, and cb dips about 50 mV below vss at turn-on |
-| comp_input, every device, gate to source or drain | 1.32 V | 1.36 V at fast_hot | sample, join and comp_input's local nodes swing 10 to 80 mV past a rail at the clock edges |
+| bootstrap_switch, every device, gate to source or drain | 1.32 V | 1.39 V at fast_hot | MSW's gate to drain while the DAC's return kicks the plate under the boosted gate, and feedthrough of the sample edge into sb, sbj and cb |
+| comp_input, every device, gate to source or drain | 1.32 V | 1.35 V at fast_hot | join and comp_input's local nodes swing past a rail at the clock edges |
 | The screen's held state and devices | 1.32 V | 1.35 V at fast_hot | qb swings up to 50 mV past a rail on each write while the sampler's gates sit at the rails |
-
-At the crossings of the ranges, outside CI, the device voltages also pass 1.32 V at ss with 1.32 V and -40 C (doc/sweeps.md).
+| bootstrap_switch at full-scale steps, screen loads and a reset | 1.32 V | 1.41 V at fast_hot | as the first row, with the plate kicked 0.23 V below ground when the input is 30 mV beyond full scale |
+| comp_input at full-scale steps, screen loads and a reset | 1.32 V | 1.36 V at fast_hot | as the second row, at the plate kicks of full-scale steps |
