@@ -386,7 +386,8 @@ the work beyond it. Its findings 30 to 34 belong to later work and are not liste
      - serious
      - convert runs with the lower pivot threshold, and each new row runs at its binding
        corner only, with the reason in the row.
-     - The timed clean-clone CI run in the closing note.
+     - Still open: the clean-clone CI run of commit bebc871 took 43 minutes 36 seconds on
+       8 cores and about 220 core-minutes (ci-time on the pending list).
    * - 35
      - The README had no table of results.
      - minor

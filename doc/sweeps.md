@@ -125,16 +125,18 @@ None of these frames split either. At +200 uV q moved 6 ps before the capture ed
 
 The steps bench holds the sampling network of sar_adc on its own: both bootstrap switches, both capacitor arrays with their drivers, both comp_input blocks and clock_gen, with the d_cosim view of sar_ctrl driving the DAC lines and a forced decision line in place of the comparator, which is held in reset. Its inputs alternate between plus and minus full scale, each step 5.5 ns after a sampling edge, so the open switch holds one full scale while its input moves to the other. Two frames convert an input 30 mV beyond minus full scale, as a screen load does, and a reset comes in the third period of a conversion, 2.5 ns after a full-scale step. The bench prints the largest gate and channel voltage of every MOS device in those blocks, and also the frame end: the lead of the DAC return over the start of tracking (return_lead_ns), the same lead for the reset (reset_lead_ns), and the tracking left after the return starts (track_after_return_ns, which must be at least 6.6 ns).
 
-CI runs the bench at fast_hot. `make steps-crossings` runs it at ff_wcs and at ss with 1.32 V and -40 C. Runs of 2026-12-25 after 13:25, on the circuits and the sar_ctrl of that time (sample follows the clock in reset):
+CI runs the bench at fast_hot. `make steps-crossings` runs it at ff_wcs and at ss with 1.32 V and -40 C. The fast_hot column is the CI run of commit bebc871 (the datasheet names it), and the two crossings are the two commands of `make steps-crossings`, run side by side on the same commit the same afternoon.
 
-| Figure (limit) | fast_hot | ss, 1.32 V, -40 C | ff_wcs |
+| Figure (limit) | fast_hot | ff_wcs | ss, 1.32 V, -40 C |
 |---|---|---|---|
-| steps_boot_gate (1.32 V) | **1.414** | **1.460** | not run |
-| steps_input_gate (1.32 V) | **1.359** | **1.481** | not run |
-| steps_boot_cascode (1.5 V) | 1.361 | **1.525** | not run |
-| steps_soa (1.6 V) | 1.573 | **1.666** | not run |
-| return_lead_ns | 2.60 | 2.60 | not run |
-| reset_lead_ns | 0.22 | 0.24 | not run |
-| track_after_return_ns (6.6 ns) | 7.03 | 6.89 | not run |
+| steps_boot_gate (1.32 V) | **1.414** | **1.452** | **1.460** |
+| steps_input_gate (1.32 V) | **1.359** | **1.357** | **1.481** |
+| steps_boot_cascode (1.5 V) | 1.361 | 1.386 | **1.525** |
+| steps_soa (1.6 V) | 1.573 | 1.585 | **1.667** |
+| return_lead_ns | 2.59 | 2.60 | 2.58 |
+| reset_lead_ns | 0.21 | 0.24 | 0.22 |
+| track_after_return_ns (6.6 ns) | 7.05 | 7.03 | 6.90 |
 
-Every code was right in both runs. At fast_hot the largest bootstrap_switch term is the switch's own gate to drain (MSW of the n side, 1.41 V), and the largest comp_input terms are MN10 gate to source and MSW gate to drain (1.36 V). The top plates are driven past the rails while the switches track, because the DAC returns under them: with the input 30 mV beyond full scale, one top plate went 0.23 V below ground and the other 40 mV above the 1.32 V supply at fast_hot. The largest term of all is clock_gen's x36p from drain to source (1.57 V). At ss with 1.32 V every row misses: MSW gate to drain on the n side (1.46 V), comp_input's MN9 gate to source (1.48 V), the bootstrap cascode MN5 (1.53 V), and clock_gen's x36n from drain to source (1.67 V), with cdac_driver's MPP3 to MPP5 at 1.63 V, are past the kit's 1.6 V. The power bench at tt (`signoff sim signoff/intrip.toml power --corner tt`, the same afternoon, before the change of sar_ctrl in reset) printed the same terms for the near-Nyquist sine: 1.322 V in bootstrap_switch (power_boot_gate, MSW gate to drain on the n side, just over its 1.32 V), 1.250 V in comp_input, 1.307 V on the bootstrap cascode and 1.454 V on any device. The ff_wcs run was not made on the final bench: two earlier runs at ff_wcs stopped at the time limit, one while the d_cosim view stalled and one on a frame-end measure that found nothing (design note on the steps bench's first runs).
+Every code was right in the three runs. At fast_hot the largest bootstrap_switch term is the switch's own gate to drain (MSW of the n side, 1.41 V), and the largest comp_input terms are MN10 gate to source and MSW gate to drain (1.36 V). The top plates are driven past the rails while the switches track, because the DAC returns under them: with the input 30 mV beyond full scale, one top plate went 0.23 V below ground and the other 40 mV above the 1.32 V supply at fast_hot. The largest term of all at fast_hot and ff_wcs is the gate to drain of cdac_driver's bit 4 output devices (1.57 V and 1.59 V), whose plate line is kicked past the rails by the larger bits' steps through the array. At ss with 1.32 V every row misses: MSW gate to drain on the n side (1.46 V), comp_input's MN9 gate to source (1.48 V), the bootstrap cascode MN5 (1.52 V), and clock_gen's x36n from drain to source (1.67 V) and cdac_driver's MPP3 to MPP5 (1.63 V) are past the kit's 1.6 V. These crossings are not CI rows. The misses at ss with 1.32 V and -40 C stand on the pending list as steps-crossing-ss.
+
+reset_lead_ns is the time from sample's rise to the DAC's first move after the reset in mid-conversion. park rises on the same rising edge that makes the switches conduct in reset, so that lead is about 0.2 ns, against 2.6 ns at every frame end.
