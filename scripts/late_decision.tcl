@@ -321,11 +321,7 @@ proc late_decision::main {} {
     variable root
     variable overdrives
     variable frame_stop
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR PDK_ROOT} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    screen::require_env
     set routed [file join $root build flow sar_ctrl_routed.spice]
     if {![file readable $routed]} {
         error "cannot read $routed; run make flow first"

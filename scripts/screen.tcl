@@ -450,13 +450,18 @@ proc screen::rmin_kohm {runner branch} {
     return [expr {$ohms / 1e3}]
 }
 
-proc screen::main {} {
-    variable cell
+# fail unless signoff has set the bench's environment
+proc screen::require_env {} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
         }
     }
+}
+
+proc screen::main {} {
+    variable cell
+    require_env
     set directory $::env(SIGNOFF_DIR)
     file mkdir $directory
     set netlist_text [read_file $::env(SIGNOFF_NETLIST)]

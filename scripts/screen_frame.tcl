@@ -221,11 +221,7 @@ proc screen_frame::judge {case_dir name steps} {
 proc screen_frame::main {} {
     variable root
     variable cases
-    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR PDK_ROOT} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
+    screen::require_env
     set directory [file normalize $::env(SIGNOFF_DIR)]
     file mkdir $directory
     set netlist_text [screen::read_file $::env(SIGNOFF_NETLIST)]
