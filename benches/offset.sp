@@ -68,7 +68,9 @@ while step lt 14 and broken = 0
 
   alterparam vdiff = $&probe
   reset
-  tran 2p 2.8n
+  * The 2 ps print step would also cap the time step; 20 ps leaves the step to the error
+  * control (design note on the CI time)
+  tran 2p 2.8n 0 20p
   meas tran q_end find v(q) at=2.8n
   meas tran qb_end find v(qb) at=2.8n
   set q_level = "$&q_end"

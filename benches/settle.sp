@@ -53,6 +53,10 @@ CWQ q 0 5f
 .control
 set num_threads=1
 save v(xclk.clkc) v(clkc) v(clk) v(cinp) v(cinn) v(topp) v(topn) v(vdd) v(valid) v(sample)
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once the d_cosim view is in it;
+* xtrtol keeps ngspice's analog default. The figure is the plate voltage at each strobe, not
+* a peak voltage (design note on the CI time).
+set xtrtol=7
 tran 10p 212n 0 100p
 
 * comparator input at each clkc rise against its value at the next falling clock edge

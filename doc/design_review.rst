@@ -385,7 +385,10 @@ the work beyond it. Its findings 30 to 34 belong to later work and are not liste
      - CI took 33 minutes on 8 cores.
      - serious
      - convert runs with the lower pivot threshold, and each new row runs at its binding
-       corner only, with the reason in the row.
+       corner only, with the reason in the row. settle and screen_frame keep ngspice's
+       analog trtol, the model's sampler deck and the offset search no longer take their
+       print step as the step cap, and the own rows are ordered by the length of their
+       runs (design note on the CI time, with the attempts not kept).
      - Still open: the clean-clone CI run of commit bebc871 took 43 minutes 36 seconds on
        8 cores and about 220 core-minutes (ci-time on the pending list).
    * - 35

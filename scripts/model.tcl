@@ -717,7 +717,9 @@ xdriver d8 d7 d6 d5 d4 d3 d2 d1 d0 t7 t6 t5 t4 t3 t2 t1 t0
 set num_threads=1
 set numdgt=10
 save v(top) v(vin) v(sample) v(join) v(cin) v(xswitch.g) v(b8) v(b7) v(b0)
-tran 10p @STOP@n
+* The step is capped at 100 ps as in the converter benches, not at the 10 ps print step
+* that ngspice takes by default (design note on the CI time)
+tran 10p @STOP@n 0 100p
 let k = 0
 while k lt @POINTS@
   let held = -100

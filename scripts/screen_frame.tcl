@@ -137,6 +137,9 @@ proc screen_frame::deck {header netlist cosim rig steps} {
     append text [string map [list @STOP@ ${stop}n @FRAMES@ $frames] {.control
 set num_threads=1
 save v(clk) v(valid) v(vdd) v(phi_t) v(xadc.q) v(vinp) v(vinn) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+* keep ngspice's analog trtol of 7, which XSPICE lowers to 1 for the d_cosim view; the
+* figures are the codes that the converter reads, not a peak voltage (design note on the CI time)
+set xtrtol=7
 tran 10p @STOP@ 0 100p
 wrdata screen_frame_wave.txt v(clk) v(phi_t) v(xadc.q) v(valid) v(c0)
 meas tran vdd_end find v(vdd) at=30n
