@@ -389,8 +389,9 @@ the work beyond it. Its findings 30 to 34 belong to later work and are not liste
        analog trtol, the model's sampler deck and the offset search no longer take their
        print step as the step cap, and the own rows are ordered by the length of their
        runs (design note on the CI time, with the attempts not kept).
-     - Still open: the clean-clone CI run of commit bebc871 took 43 minutes 36 seconds on
-       8 cores and about 220 core-minutes (ci-time on the pending list).
+     - Fixed: the clean-clone CI run of commit 8dd0949 took 28 minutes 0 seconds on 8 cores
+       and 175 minutes of user time (design note on the CI time); that of bebc871 had taken
+       43 minutes 36 seconds.
    * - 35
      - The README had no table of results.
      - minor

@@ -4,17 +4,17 @@ intrip is a 10-bit differential successive-approximation ADC for the baseband of
 
 The reference (VREF, 1.0 V), the input common mode (VCM, 0.6 V) and the clock come from the board. The full scale is 2 Vpp differential, one LSB is 1.953 mV, and the ideal code of a differential input Vd is floor(Vd / LSB) + 512, clipped to 0 and 1023.
 
-Every figure below comes from "the CI run": the clean-clone `bash .ci/run` of 2026-12-25 (15:10 to 15:54, 43 minutes 36 seconds on 8 cores, commit bebc871), in which `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/intrip.toml` ended SIGNOFF OPEN, with 31 of its 36 rows met, the five misses on the pending list and all three planted faults caught. Only SIGNOFF PASS is signed off. Runs outside CI are named where they are used and recorded in doc/sweeps.md.
+Every figure below comes from "the CI run": the clean-clone `bash .ci/run` of 2026-12-25 (17:32 to 18:01, 28 minutes 0 seconds on 8 cores, commit 8dd0949), in which `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/intrip.toml` ended SIGNOFF OPEN, with 31 of its 36 rows met, the five misses on the pending list and all three planted faults caught. Only SIGNOFF PASS is signed off. Runs outside CI are named where they are used and recorded in doc/sweeps.md.
 
 | Figure | Value |
 |---|---|
 | Resolution | 10 bits |
 | Conversion rate | 16.67 MS/s from a 200 MHz clock |
-| SNDR, -1 dBFS at 8.317 MHz, model | 59.2 to 59.4 dB (ENOB 9.54 to 9.58) |
+| SNDR, -1 dBFS at 8.317 MHz, model | 59.2 to 59.3 dB (ENOB 9.54 to 9.56) |
 | Power from VDD and VREF, tt | 628.4 uW |
-| Walden figure of merit, tt | 49 fJ per conversion step |
+| Walden figure of merit, tt | 50 fJ per conversion step |
 | Code error, eight inputs, every corner | 1 to 2 LSB |
-| Comparator offset sigma, extracted core | 2.03 mV (40 samples), 2.35 mV (300 samples, `make offset-300`) |
+| Comparator offset sigma, extracted core | 2.03 mV (40 samples), 2.35 mV (300 samples, `make offset-300`, with the search's earlier 2 ps step cap) |
 | Smallest open detected by the screen | 4.8 to 12.6 kohm (limit 50 kohm) |
 
 ## Pins
@@ -77,17 +77,22 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 | A 20 kohm open in the nMOS branch is detected | at most 20 kohm (stretch) | 4.78 to 12.6 kohm | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted comp_outlatch | the CI run |
 | A 20 kohm open in the pMOS branch is detected | at most 20 kohm (stretch) | 5.33 to 10.8 kohm | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted comp_outlatch | the CI run |
 | Supply and reference power at 16.7 MS/s, logic as kit cells | at most 650 uW | 628 uW | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
-| SNDR at -1 dBFS near Nyquist, model with this corner's transistor parameters | at least 54 dB | 59.2 to 59.4 dB | tt, slow_cold, fast_hot, sf, fs | met | model, parameters from the schematic sampler and the extracted core | the CI run |
+| SNDR at -1 dBFS near Nyquist, model with this corner's transistor parameters | at least 54 dB | 59.2 to 59.3 dB | tt, slow_cold, fast_hot, sf, fs | met | model, parameters from the schematic sampler and the extracted core | the CI run |
 | Model comparator delay against overdrive, worst error against the transistors | at most 15 % | 4.92 to 8.57 % | tt, slow_cold, fast_hot, sf, fs | met | model against the extracted core | the CI run |
 | Self-checking bench of sar_ctrl around the behavioural converter | at most 0 | 0 | tt | met | RTL around the ideal model | the CI run |
 | Outputs that stay unknown after reset in Icarus | at most 0 | 0 | tt | met | RTL | the CI run |
 | Worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.0416 ns | tt | met | routed logic | the CI run |
 | Worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.0722 ns | tt | met | routed logic | the CI run |
 | Violations left after detailed routing | at most 0 | 0 | tt | met | routed logic | the CI run |
+| Largest gate to source, gate to drain or drain to source voltage of any device in bootstrap_switch, cdac_driver, comp_input and clock_gen, against the kit model's VGS_MAX, VGD_MAX and VDS_MAX | at most 1.6 V | 1.57 V | fast_hot | met | schematic, d_cosim view of sar_ctrl | the CI run |
+| Largest gate to source or drain voltage of any device in bootstrap_switch, full-scale steps, screen loads and a reset in mid-conversion | at most 1.32 V | 1.41 V | fast_hot | **missed** at fast_hot | schematic, d_cosim view of sar_ctrl | the CI run |
+| Largest gate to source or drain voltage of any device in comp_input, full-scale steps, screen loads and a reset in mid-conversion | at most 1.32 V | 1.36 V | fast_hot | **missed** at fast_hot | schematic, d_cosim view of sar_ctrl | the CI run |
+| Drain to source voltage of the bootstrap_switch cascode, full-scale steps, screen loads and a reset | at most 1.5 V | 1.36 V | fast_hot | met | schematic, d_cosim view of sar_ctrl | the CI run |
+| Whole converter, load frame then screen frame: a 50 kohm open in either branch reads the flipped state, the good latch the loaded one | at most 0 | 0 | slow_cold | met | schematic, extracted core, 50 kohm opens in the extracted comp_outlatch | the CI run |
+| Routed sar_ctrl on kit cells, the clock edge at the pin (falling for a decision, rising for park) to the last DAC pin edge | at most 0.9 ns | 0.345 to 0.771 ns | tt, slow_cold, fast_hot, sf, fs | met | routed logic on kit cells | the CI run |
+| Comparator input at each strobe against its settled value, DAC steps at the logic's own timing | at most 0.25 LSB | 0.0105 to 0.0933 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core as load | the CI run |
 | Top-plate capacitance outside the array, the extra unit, 4 fF within 3 fF | at least 1 fF, at most 7 fF | 6.7 to 6.75 fF | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
 | join rises at least 0.5 ns after the sampling edge | at least 0.5 ns | 0.773 to 0.941 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
-| Comparator input at each strobe against its settled value, DAC steps at the logic's own timing | at most 0.25 LSB | 0.0111 to 0.0943 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core as load | the CI run |
-| Routed sar_ctrl on kit cells, the clock edge at the pin (falling for a decision, rising for park) to the last DAC pin edge | at most 0.9 ns | 0.345 to 0.771 ns | tt, slow_cold, fast_hot, sf, fs | met | routed logic on kit cells | the CI run |
 | The d_cosim view of sar_ctrl, the same path, as the converter benches simulate it | at most 0.9 ns | 0.411 to 0.853 ns | tt, slow_cold, fast_hot, sf, fs | met | d_cosim view on kit cells | the CI run |
 | Largest gate to source or drain voltage of any device in bootstrap_switch | at most 1.32 V | 1.21 to 1.39 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
 | Largest drain to source voltage of the bootstrap_switch cascode | at most 1.5 V | 1.31 to 1.41 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
@@ -99,11 +104,6 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 | Codes of the power run against the sine held on the top plates | at most 2 LSB | 1 LSB | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
 | Largest gate to source or drain voltage of any device in bootstrap_switch, near-Nyquist sine | at most 1.32 V | 1.28 V | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
 | Largest gate to source or drain voltage of any device in comp_input, near-Nyquist sine | at most 1.32 V | 1.26 V | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
-| Largest gate to source or drain voltage of any device in bootstrap_switch, full-scale steps, screen loads and a reset in mid-conversion | at most 1.32 V | 1.41 V | fast_hot | **missed** at fast_hot | schematic, d_cosim view of sar_ctrl | the CI run |
-| Largest gate to source or drain voltage of any device in comp_input, full-scale steps, screen loads and a reset in mid-conversion | at most 1.32 V | 1.36 V | fast_hot | **missed** at fast_hot | schematic, d_cosim view of sar_ctrl | the CI run |
-| Drain to source voltage of the bootstrap_switch cascode, full-scale steps, screen loads and a reset | at most 1.5 V | 1.36 V | fast_hot | met | schematic, d_cosim view of sar_ctrl | the CI run |
-| Largest gate to source, gate to drain or drain to source voltage of any device in bootstrap_switch, cdac_driver, comp_input and clock_gen, against the kit model's VGS_MAX, VGD_MAX and VDS_MAX | at most 1.6 V | 1.57 V | fast_hot | met | schematic, d_cosim view of sar_ctrl | the CI run |
-| Whole converter, load frame then screen frame: a 50 kohm open in either branch reads the flipped state, the good latch the loaded one | at most 0 | 0 | slow_cold | met | schematic, extracted core, 50 kohm opens in the extracted comp_outlatch | the CI run |
 
 The table was written by `tclsh scripts/datasheet_table.tcl build/signoff/intrip "the CI run"` from that run's values.
 
@@ -115,13 +115,13 @@ The model bench prints these beside its rows at each corner (the CI run). The tr
 
 | Corner | SNDR (dB) | ENOB | SFDR (dB) | HD3 of the sampler (dBc) | Trip point (mV) | Noise (mV rms) | Delay fit t0, tau (ns) | Delay error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59.4 | 9.58 | 68.5 | -69.7 | 1.40 | 0.26 | 1.134, 0.103 | 4.9 |
-| slow_cold | 59.3 | 9.56 | 66.0 | -67.8 | 0.93 | 0.18 | 1.618, 0.170 | 8.6 |
-| fast_hot | 59.2 | 9.54 | 70.6 | -72.7 | 1.57 | 0.32 | 0.941, 0.080 | 5.6 |
-| sf | 59.4 | 9.57 | 67.1 | -69.2 | 1.21 | 0.23 | 1.139, 0.101 | 5.1 |
-| fs | 59.4 | 9.57 | 68.2 | -70.2 | 1.57 | 0.27 | 1.128, 0.104 | 5.1 |
+| tt | 59.3 | 9.56 | 68.0 | -69.2 | 1.40 | 0.26 | 1.134, 0.103 | 4.9 |
+| slow_cold | 59.3 | 9.56 | 65.9 | -67.5 | 0.93 | 0.18 | 1.618, 0.170 | 8.6 |
+| fast_hot | 59.2 | 9.54 | 70.7 | -73.0 | 1.57 | 0.32 | 0.941, 0.080 | 5.6 |
+| sf | 59.3 | 9.56 | 66.8 | -68.5 | 1.21 | 0.23 | 1.139, 0.101 | 5.1 |
+| fs | 59.3 | 9.56 | 67.6 | -69.8 | 1.57 | 0.27 | 1.128, 0.104 | 5.1 |
 
-The Walden figure of merit at tt, from the power row's 628.4 uW and the model's ENOB of 9.58 at 16.67 MS/s, is 49 fJ per conversion step (the CI run).
+The Walden figure of merit at tt, from the power row's 628.4 uW and the model's ENOB of 9.56 at 16.67 MS/s, is 50 fJ per conversion step (the CI run).
 
 ## Plots
 

@@ -45,3 +45,31 @@ logic_delay was tried too and left as it is. At slow_cold a 200 ps cap in place 
 Last, the rows of this design's own review were put in the order of their runs' length, steps and screen_frame first, so that the longest single runs start early instead of after 23 minutes.
 
 The bench run times in this attempt were taken with other runs of this work on the machine, and the comparisons are between runs made side by side. The CI run that follows this attempt gives its wall time and each bench's core-minutes in the closing note of the issue and in signoff/pending if the aim is still missed.
+
+## Result
+
+The clean-clone CI run of commit 8dd0949 (`env -i` with PATH, PDK_ROOT, FLOW_HOME and an empty HOME, then `bash .ci/run`) passed in 28 minutes 0 seconds on 8 cores, with 175 minutes of user time and 1.2 of system time. The packages and the build took 1.2 minutes, the spec group of `signoff run signoff/intrip.toml` 20.9 minutes and its planted faults 5.8 minutes; `signoff run signoff/core.toml` ran beside it and ended SIGNOFF PASS. signoff/intrip.toml ended SIGNOFF OPEN with the same 31 of 36 rows met and the same five misses, at the figures that the pending list gives, and its three planted faults were caught.
+
+Minutes of each bench in that run, the sum of its runs, each run on one core (screen_frame runs its three cases side by side, one core each):
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| convert | 5 | 72.1 | 15.7 at slow_cold |
+| logic_delay | 5 | 24.0 | 4.9 at slow_cold |
+| settle | 5 | 15.1 | 3.2 at slow_cold |
+| steps | 1 | 11.5 | 11.5 at fast_hot |
+| power | 1 | 11.1 | 11.1 at tt |
+| model | 5 | 9.9 | 2.1 at sf |
+| model, planted boot_cap_small fault | 5 | 9.6 | 2.1 at fs |
+| screen_frame | 3 cases | 9.3 | 4.1, the good latch, at slow_cold |
+| cosim_delay | 5 | 4.8 | 1.0 at fs |
+| offset | 40 | 3.3 | 0.15 |
+| screen_good | 155 | 3.1 | 0.02 |
+| comp_input | 5 | 2.7 | 0.6 at slow_cold |
+| flow | 1 | 1.3 | 1.3 |
+| screen | 5 | 1.0 | 0.2 |
+| delay, noise, top_parasitic, logic and the other two faults | 27 | 1.0 | 0.1 |
+
+The longest bench is convert, and its slow_cold run the longest run. The spec group ended 1.3 minutes after the steps run, which started 8.1 minutes into it and took 11.5; the faults' 5.8 minutes were those of the boot_cap_small fault, whose five model runs went two at a time.
+
+Against the CI run of bebc871 the figures that the changed benches print moved as follows: dac_settle from 0.0111 to 0.0943 LSB to 0.0105 to 0.0933 LSB; the offset sigma from 2.03 to 2.026 mV; SNDR from 59.2 to 59.4 dB to 59.2 to 59.3 dB (59.3265 dB at tt), with the sampler's HD3 at tt from -69.7 to -69.2 dBc; screen_frame stayed at 0 wrong reads. The SNDR and HD3 moved the way of a less linear sampler, so the capped sampler does not flatter the model.
