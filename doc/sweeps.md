@@ -2,6 +2,8 @@
 
 These runs are too long for CI or sit at corners that the locked rows do not name. Each is a make target, and each result below names the command that made it. Failures stay in the record.
 
+All of them were run before the changes of the design note on the CI time. Since then the offset search takes a 20 ps step cap, the settle and screen_frame decks keep ngspice's analog trtol, and the model's sampler deck takes a 100 ps step cap; the offset, crossings and screen frame runs below were made with the earlier decks and have not been run again.
+
 ## Offset, 300 mismatch samples
 
 `make offset-300` runs the offset bench at tt with 300 fixed-seed mismatch samples on the extracted comparator core (comp_preamp, comp_latch and comp_outlatch from `make layout`). Run on 2026-12-25:
