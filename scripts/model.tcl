@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Model bench
 
+source [file join [file dirname [file normalize [info script]]] code_error.tcl]
+
 namespace eval model {
     # comparator trip search, in volts
     variable search_low -10.24e-3
@@ -537,14 +539,15 @@ cinn inn 0 2.1p
 xcomparator cin inn clkc clkcb phi_t q qb vdd 0 comparator}
 }
 
-# ideal code of a differential input, with the thresholds at whole LSBs
+# ideal code of a differential input, with the thresholds at whole LSBs, as the convert
+# bench's code error takes it
 proc model::ideal_code {vdiff lsb} {
     set vdiff [number $vdiff "differential input"]
     set lsb [number $lsb "LSB"]
     if {$lsb <= 0} {
         error "LSB must be positive, got $lsb"
     }
-    return [expr {max(0, min(1023, entier(floor($vdiff / $lsb)) + 512))}]
+    return [code_error::ideal $vdiff $lsb]
 }
 
 # the P array's word for a code
