@@ -1,15 +1,19 @@
-* convert run: eight DC inputs, codes, switch voltages and join gap
+* convert run: a start-up input and eight DC inputs, codes, switch voltages and join gap
 
 * inputs: differential steps between sampling instants, 50 ohm per side
+* The first frame after reset takes ds, the centre of code 1021, so its near-rail side is
+* 1.098 V, above the 1.08 V supply of the slow corners. The eight known inputs d0 to d7
+* follow, d0 from 46.5 ns, after the first sampling edge and before the second.
 .param lsb={2*vref/1024}
+.param ds={509.5*lsb}
 .param d0={-460.5*lsb} d1={-329.5*lsb} d2={-197.5*lsb} d3={-66.5*lsb}
 .param d4={65.5*lsb} d5={196.5*lsb} d6={328.5*lsb} d7={459.5*lsb}
 .param tstep=60n t0=50n
-vinp0 inp0 0 pwl(0 {vcm+d0/2} {t0+tstep} {vcm+d0/2} {t0+tstep+1n} {vcm+d1/2} {t0+2*tstep} {vcm+d1/2} {t0+2*tstep+1n} {vcm+d2/2}
+vinp0 inp0 0 pwl(0 {vcm+ds/2} 45.5n {vcm+ds/2} 46.5n {vcm+d0/2} {t0+tstep} {vcm+d0/2} {t0+tstep+1n} {vcm+d1/2} {t0+2*tstep} {vcm+d1/2} {t0+2*tstep+1n} {vcm+d2/2}
 + {t0+3*tstep} {vcm+d2/2} {t0+3*tstep+1n} {vcm+d3/2} {t0+4*tstep} {vcm+d3/2} {t0+4*tstep+1n} {vcm+d4/2}
 + {t0+5*tstep} {vcm+d4/2} {t0+5*tstep+1n} {vcm+d5/2} {t0+6*tstep} {vcm+d5/2} {t0+6*tstep+1n} {vcm+d6/2}
 + {t0+7*tstep} {vcm+d6/2} {t0+7*tstep+1n} {vcm+d7/2})
-vinn0 inn0 0 pwl(0 {vcm-d0/2} {t0+tstep} {vcm-d0/2} {t0+tstep+1n} {vcm-d1/2} {t0+2*tstep} {vcm-d1/2} {t0+2*tstep+1n} {vcm-d2/2}
+vinn0 inn0 0 pwl(0 {vcm-ds/2} 45.5n {vcm-ds/2} 46.5n {vcm-d0/2} {t0+tstep} {vcm-d0/2} {t0+tstep+1n} {vcm-d1/2} {t0+2*tstep} {vcm-d1/2} {t0+2*tstep+1n} {vcm-d2/2}
 + {t0+3*tstep} {vcm-d2/2} {t0+3*tstep+1n} {vcm-d3/2} {t0+4*tstep} {vcm-d3/2} {t0+4*tstep+1n} {vcm-d4/2}
 + {t0+5*tstep} {vcm-d4/2} {t0+5*tstep+1n} {vcm-d5/2} {t0+6*tstep} {vcm-d5/2} {t0+6*tstep+1n} {vcm-d6/2}
 + {t0+7*tstep} {vcm-d6/2} {t0+7*tstep+1n} {vcm-d7/2})
@@ -21,7 +25,7 @@ xadc vinp vinn vref vcm clk rst_n phi_t c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid vdd 
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vinp) v(vinn) v(rst_n) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.q) v(clk) v(vdd) v(vref)
 + v(xadc.topp) v(xadc.topn) v(xadc.cinp) v(xadc.cinn)
 + v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
@@ -35,15 +39,16 @@ wrdata convert_wave.txt v(clk) v(xadc.sample) v(xadc.join) v(xadc.clkc) v(xadc.t
 meas tran vdd_end find v(vdd) at=595n
 let half = vdd_end/2
 
-* While reset is low the switches track, so edges are counted from 37 ns on.
+* While reset is low sample follows the clock, so edges are counted from the release of rst_n.
+meas tran t_release when v(rst_n)=$&half rise=1
 
 * gap from the sampling edge to join, second frame
-meas tran tsample_edge when v(xadc.sample)=$&half fall=2 td=37n
-meas tran tjoin_edge when v(xadc.join)=$&half rise=2 td=37n
+meas tran tsample_edge when v(xadc.sample)=$&half fall=2 td=$&t_release
+meas tran tjoin_edge when v(xadc.join)=$&half rise=1 td=$&tsample_edge
 let join_gap = (tjoin_edge - tsample_edge) * 1e9
 echo "join_gap_ns = $&join_gap"
 foreach k 1 2 3 4 5 6 7 8 9
-  meas tran tsample when v(xadc.sample)=$&half fall=$k td=37n
+  meas tran tsample when v(xadc.sample)=$&half fall=$k td=$&t_release
   meas tran tvalid when v(valid)=$&half rise=$k
   let tread = tvalid + 1n
   meas tran vp find v(vinp) at=$&tsample
@@ -86,8 +91,9 @@ foreach k 2 3 4 5 6 7 8 9
   let t_join = -1
   let t_top = -1
   let t_low = -1
-  meas tran t_prev when v(xadc.sample)=$&half fall=$k td=37n
-  meas tran t_edge when v(xadc.sample)=$&half fall=1 td=$&t_prev
+  meas tran t_prev when v(xadc.sample)=$&half fall=$k td=$&t_release
+  let t_after = t_prev + 1n
+  meas tran t_edge when v(xadc.sample)=$&half fall=1 td=$&t_after
   let t_from = t_prev + 49n
   meas tran t_t11 when v(clk)=$&half fall=1 td=$&t_from
   meas tran t_close when v(xadc.sample)=$&half rise=1 td=$&t_t11

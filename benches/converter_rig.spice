@@ -22,8 +22,8 @@ rcm cmb vcm 5
 vclk clk0 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rclk clk0 clk 50
 
-* reset released in a low clock phase after the ramp, phi_t idle high
-vrst rst0 0 pwl(0 0 {tramp} 0 36.1n 0 36.3n {vdd})
+* reset released two clock periods after the ramp, in a low clock phase, phi_t idle high
+vrst rst0 0 pwl(0 0 {tramp} 0 31.1n 0 31.3n {vdd})
 rrst rst0 rst_n 1k
 vphi phi0 0 pwl(0 0 {tramp} {vdd})
 rphi phi0 phi_t 1k
