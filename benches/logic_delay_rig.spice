@@ -7,7 +7,7 @@ VREF vref 0 {vref}
 VCLK clk0 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 RCLK clk0 clk 50
 
-* reset released in a low phase, q held high, phi_t idle
+* reset released in a low phase, so the rising edge at 7.5 ns starts T0, q held high, phi_t idle
 VRST rst0 0 pwl(0 0 6.1n 0 6.3n {vdd})
 RRST rst0 rst_n 1k
 VQ q0 0 {vdd}
@@ -41,25 +41,25 @@ CCE comp_en 0 5f
 .control
 set num_threads=1
 save v(clk) v(sample_en) v(p8) v(p7) v(t7) v(t6) v(dc8) v(dcb8) v(dc7) v(dcb7) v(park) v(park_b)
-tran 20p 66n
+tran 20p 71n
 
-* falling edges at 15 ns and 20 ns take bits 8 and 7, the rising edge at 62.5 ns parks
-* the DAC for the next frame, and the rising edge at 12.5 ns drops sample_en
-meas tran t_fall1 when v(clk)=$&half fall=1 td=14n
-meas tran t_fall2 when v(clk)=$&half fall=1 td=19n
-meas tran t_park when v(clk)=$&half rise=1 td=62n
-meas tran t_rise when v(clk)=$&half rise=1 td=12n
-meas tran t_p8 when v(p8)=$&half fall=1 td=14n
-meas tran t_t7 when v(t7)=$&half rise=1 td=14n
-meas tran t_d8 when v(dc8)=$&half rise=1 td=14n
-meas tran t_db8 when v(dcb8)=$&half fall=1 td=14n
-meas tran t_p7 when v(p7)=$&half fall=1 td=19n
-meas tran t_t6 when v(t6)=$&half rise=1 td=19n
-meas tran t_d7 when v(dc7)=$&half rise=1 td=19n
-meas tran t_db7 when v(dcb7)=$&half fall=1 td=19n
-meas tran t_pk when v(park)=$&half rise=1 td=62n
-meas tran t_pkb when v(park_b)=$&half fall=1 td=62n
-meas tran t_en when v(sample_en)=$&half fall=1 td=12n
+* falling edges at 20 ns and 25 ns take bits 8 and 7, the rising edge at 67.5 ns parks
+* the DAC for the next frame, and the rising edge at 17.5 ns drops sample_en
+meas tran t_fall1 when v(clk)=$&half fall=1 td=19n
+meas tran t_fall2 when v(clk)=$&half fall=1 td=24n
+meas tran t_park when v(clk)=$&half rise=1 td=67n
+meas tran t_rise when v(clk)=$&half rise=1 td=17n
+meas tran t_p8 when v(p8)=$&half fall=1 td=19n
+meas tran t_t7 when v(t7)=$&half rise=1 td=19n
+meas tran t_d8 when v(dc8)=$&half rise=1 td=19n
+meas tran t_db8 when v(dcb8)=$&half fall=1 td=19n
+meas tran t_p7 when v(p7)=$&half fall=1 td=24n
+meas tran t_t6 when v(t6)=$&half rise=1 td=24n
+meas tran t_d7 when v(dc7)=$&half rise=1 td=24n
+meas tran t_db7 when v(dcb7)=$&half fall=1 td=24n
+meas tran t_pk when v(park)=$&half rise=1 td=67n
+meas tran t_pkb when v(park_b)=$&half fall=1 td=67n
+meas tran t_en when v(sample_en)=$&half fall=1 td=17n
 let d = vector(10)
 let d[0] = t_p8 - t_fall1
 let d[1] = t_t7 - t_fall1

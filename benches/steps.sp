@@ -5,8 +5,8 @@ intrip steps: device voltages of the sampling network at full-scale steps, scree
 .include $ROOT/benches/converter_rig.spice
 
 * frame timing
-* After the reset is released at 36.1 ns the sampling edges (falling edge of T1) come at
-* 40 ns + k * 60 ns. Tracking starts 10 ns before each, at the falling edge of T11, and the
+* The reset is released at 31.1 ns, in the low phase before the rising edge that starts T0,
+* and the sampling edges (falling edge of T1) come at 40 ns + k * 60 ns. Tracking starts 10 ns before each, at the falling edge of T11, and the
 * DAC returns at the rising edge of T0. A reset at 409 ns moves the later frames by 30 ns.
 .param full={vref/2} load={(vref + 30m)/2}
 
@@ -34,8 +34,9 @@ rq q0 q 1k
 * The rig's reset is released after the supply ramp. This one also falls in the high phase of
 * T3 of the seventh frame, 2.5 ns after its input has stepped to the other full scale and
 * 1 ns before the edge that would take bit 7, so the switches close across the whole step
-* with the DAC in mid-conversion. It is released in the low phase 17 ns later.
-vreset reset0 0 pwl(0 0 36.1n 0 36.3n {vdd} 409n {vdd} 409.2n 0 426.1n 0 426.3n {vdd})
+* with the DAC in mid-conversion. It is released in the low phase 12 ns later, before the
+* rising edge that starts the next T0.
+vreset reset0 0 pwl(0 0 31.1n 0 31.3n {vdd} 409n {vdd} 409.2n 0 421.1n 0 421.3n {vdd})
 rreset reset0 reset_n 1k
 
 * the analog path of sar_adc

@@ -91,6 +91,20 @@ module tb_logic;
         last_n = dut.dac_n;
     end
 
+    // unbroken tracking before each sampling edge
+    // The sampling edge is the fall of sample that ends T1. The switches must conduct
+    // without a break for at least T0 and the high phase of T1 before it, in the first
+    // frame after reset as in any other.
+    realtime track_start = 0.0;
+    always @(dut.sample) begin
+        if (dut.sample === 1'b1)
+            track_start = $realtime;
+        else if (dut.sample === 1'b0 && rst_n === 1'b1 && dut.control.period == 4'd1
+                 && $realtime - track_start < 1.5 * PERIOD - 0.01)
+            fail($sformatf("the sampling edge came after %.2f ns of tracking",
+                           $realtime - track_start));
+    end
+
     // result of the last frame, due at the next T0
     bit         pending = 1'b0;
     logic [9:0] pending_code;
@@ -171,9 +185,10 @@ module tb_logic;
             defect = "none";
         $display("tb_logic: defect %s", defect);
 
-        // leave reset just after a rising edge, which is then T0
+        // leave reset just after a rising edge; the next rising edge starts T0
         repeat (3) @(posedge clk);
         #0.2 rst_n = 1'b1;
+        @(posedge clk);
         convert(0.25 * LSB, "first frame after reset");
 
         // edges of the range and the clip
@@ -226,6 +241,7 @@ module tb_logic;
             fail($sformatf("in reset: valid %b code %b", valid, code));
         @(posedge clk);
         #0.2 rst_n = 1'b1;
+        @(posedge clk);
         convert(-0.0456, "first frame after reset in mid-frame");
         convert(0.9, "second frame after reset in mid-frame");
 
@@ -239,6 +255,7 @@ module tb_logic;
         #1.0 rst_n = 1'b0;
         @(posedge clk);
         #0.2 rst_n = 1'b1;
+        @(posedge clk);
         convert(-0.3333, "first frame after reset in a screen frame");
         flush();
 

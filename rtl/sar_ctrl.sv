@@ -71,28 +71,32 @@ module sar_ctrl (
     // count periods T0 to T11 on the rising edge
     // Reset parks the counter in T0 and sets sample_en and clears comp_en at once, so
     // the sampling switches follow the clock: they conduct in each high phase, and
-    // the boot capacitors recharge in each low phase, from power-up on.
+    // the boot capacitors recharge in each low phase, from power-up on. armed is
+    // still low at the first rising edge after reset, which starts a whole T0 with
+    // sample_en low: the first frame tracks without a break from that edge to the
+    // falling edge of T1, as a normal frame does after its DAC return.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             period    <= 4'd0;
             sample_en <= 1'b1;
             valid     <= 1'b0;
         end else begin
-            period    <= (period == LAST) ? 4'd0 : period + 4'd1;
-            sample_en <= (period == 4'd0) && !screen;
+            period    <= (period == LAST || !armed) ? 4'd0 : period + 4'd1;
+            sample_en <= (period == 4'd0) && armed && !screen;
             valid     <= (period == LAST);
         end
     end
 
     // park the DAC at the reset code in T0 and in reset
     // park rises with T0, or with the first rising edge in reset, while the switches
-    // conduct, and the decided bits clear under it half a period later. Both
-    // polarities leave their own registers, kept apart from valid.
+    // conduct, and the decided bits clear under it half a period later. It stays high
+    // through the first T0 after reset. Both polarities leave their own registers,
+    // kept apart from valid.
     (* keep *) logic park_hold;
     (* keep *) logic park_b_hold;
     always_ff @(posedge clk) begin
-        park_hold   <= (period == LAST) || !rst_n;
-        park_b_hold <= (period != LAST) && rst_n;
+        park_hold   <= (period == LAST) || !rst_n || !armed;
+        park_b_hold <= (period != LAST) && rst_n && armed;
     end
     assign park = park_hold;
     assign park_b = park_b_hold;
