@@ -10,7 +10,7 @@ SIM_RUN := build/signoff/intrip.sim.convert/spec/convert/tt
 CROSSING_BENCHES := comp_input delay screen cosim_delay top_parasitic settle convert
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all deps rtl flow cdac stress layout test sim check pending clean crossings offset-300 screen-frame-corners convert-synth-slow steps-crossings late-decision
+.PHONY: all deps rtl flow cdac stress layout test sim check pending clean crossings offset-300 screen-frame-corners convert-synth-slow steps-crossings late-decision first-frame-ss-hot
 
 all: rtl flow cdac stress layout
 
@@ -100,6 +100,10 @@ crossings: all
 steps-crossings: rtl stress layout
 	signoff sim sweeps/sweeps.toml steps --corner ff_wcs --out $(SWEEPS)/steps-ff-wcs
 	signoff sim signoff/intrip.toml steps --corner slow_cold --at vdd=1.32 --out $(SWEEPS)/steps-ss-cold-high
+
+# the first frame after reset near full scale with slow transistors at 1.08 V and 85 C
+first-frame-ss-hot: all
+	signoff sim signoff/intrip.toml convert --corner slow_cold --at temp=85 --out $(SWEEPS)/first-frame-ss-hot
 
 offset-300: all
 	signoff sim signoff/intrip.toml offset --corner tt --samples 300 -j $(SWEEP_CORES) --out $(SWEEPS)/offset-300

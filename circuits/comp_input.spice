@@ -9,7 +9,8 @@ XMPJ jb join vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMNJ jb join vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.10p as=0.10p pd=1.28u ps=1.28u
 
 * VCM reset of cin while tracking
-XMNR cin sample vcm vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; near threshold at slow_cold, so the PMOS shares the load
+XMNC cin vdd nr vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; always on, keeps nr below vdd when the comparator's reset kicks cin past the rail
+XMNR nr sample vcm vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; twice as wide as alone, so the two in series conduct as the single 2 um did
 XMPR cin sb vcm vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u       ; cin returns from the last decision to VCM within the track phase
 
 * series switch boot capacitor

@@ -398,6 +398,11 @@ the work beyond it. Its findings 30 to 34 belong to later work and are not liste
      - The README opens with what intrip is, its block diagram and a table of the main
        figures, each with its run.
      - Read.
+   * - 36
+     - First conversion after reset near full scale missed 2 LSB at slow corners; it tracked 2.5 ns.
+     - serious
+     - The first rising edge after reset starts a whole T0: 7.5 ns of tracking.
+     - convert's startup conversion at code 1021; the logic bench's tracking check.
 
 Departures
 ----------

@@ -16,7 +16,7 @@ vinn -> bootstrap_switch -> topn --+-- comp_input -> cinn --+    comp_latch,    
 clk -> clock_gen -> sample, join, clkc, clkcb      sample_en, comp_en <------------------+
 ```
 
-Each input is sampled on the top plates of its array by a bootstrapped NMOS switch. The plates track for 10 ns from the falling edge of T11, and the DAC returns to the reset code on the rising edge of T0 while they track, so the first decision is taken on the sampled charge alone. comp_input holds the comparator inputs at VCM while the top plates track and joins them 0.8 ns after the sampling edge, so the comparator's input capacitance does not enter the thresholds. Decisions 2 to 9 set and test on both arrays in complement, and after decision 9 the unit weight has moved on one side only, which gives the last 1 LSB step. sar_ctrl registers each decision once, on the falling clock edge, and both arrays and the code take that register. The sampling edge, join and the comparator strobe (0.4 ns after each rising edge) are gated from the clock on transistors, so the logic's delay never sets an analog edge.
+Each input is sampled on the top plates of its array by a bootstrapped NMOS switch. The plates track for 10 ns from the falling edge of T11, and the DAC returns to the reset code on the rising edge of T0 while they track, so the first decision is taken on the sampled charge alone. The first rising edge after reset starts a whole T0, so the first frame tracks for 7.5 ns without a break at the reset code. comp_input holds the comparator inputs at VCM while the top plates track and joins them 0.8 ns after the sampling edge, so the comparator's input capacitance does not enter the thresholds. Decisions 2 to 9 set and test on both arrays in complement, and after decision 9 the unit weight has moved on one side only, which gives the last 1 LSB step. sar_ctrl registers each decision once, on the falling clock edge, and both arrays and the code take that register. The sampling edge, join and the comparator strobe (0.4 ns after each rising edge) are gated from the clock on transistors, so the logic's delay never sets an analog edge.
 
 ## Main results
 
@@ -51,7 +51,7 @@ model/ holds a real-number SystemVerilog model of the converter, one module a fi
 
 ## Logic and flow
 
-sar_ctrl (rtl/sar_ctrl.sv) is synthesisable SystemVerilog. It counts the periods on the rising edge, and takes the decisions, steps the DAC and loads the code on the falling edge. Each decision is held in one register, whose next state is a select between q and a value computed from the period alone, kept as its own module so that q meets only the last gate before the register (design note on the decision's setup path). The N driver takes the register's output and the P driver its inverse; each bit's decode of its reset, test and decided states is the first gate of cdac_driver (design note on one register per decision). The logic bench (scripts/logic.tcl) runs sar_ctrl around the ideal model in Icarus on random and edge-of-range inputs, the screen frame from both states with a good and a defective latch, a phi_t pulse in each period of a conversion and a reset in mid-frame, and a reset test checks every output for unknown values. scripts/flow.tcl takes sar_ctrl through the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate (flow/), and scripts/routed_netlist.tcl turns the routed netlist and its extracted wire capacitance into the SPICE subcircuit that the power, logic_delay and convert_synth benches simulate. The converter benches run sar_ctrl itself through d_cosim (benches/sar_ctrl_cosim.spice), with the clock tree on kit cells.
+sar_ctrl (rtl/sar_ctrl.sv) is synthesisable SystemVerilog. It counts the periods on the rising edge, and takes the decisions, steps the DAC and loads the code on the falling edge. Each decision is held in one register, whose next state is a select between q and a value computed from the period alone, kept as its own module so that q meets only the last gate before the register (design note on the decision's setup path). The N driver takes the register's output and the P driver its inverse; each bit's decode of its reset, test and decided states is the first gate of cdac_driver (design note on one register per decision). The logic bench (scripts/logic.tcl) runs sar_ctrl around the ideal model in Icarus on random and edge-of-range inputs, the screen frame from both states with a good and a defective latch, a phi_t pulse in each period of a conversion and a reset in mid-frame, and checks that every sampling edge follows at least T0 and the high phase of T1 of unbroken tracking, the first after reset too; a reset test checks every output for unknown values. scripts/flow.tcl takes sar_ctrl through the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate (flow/), and scripts/routed_netlist.tcl turns the routed netlist and its extracted wire capacitance into the SPICE subcircuit that the power, logic_delay and convert_synth benches simulate. The converter benches run sar_ctrl itself through d_cosim (benches/sar_ctrl_cosim.spice), with the clock tree on kit cells.
 
 ## Layout
 

@@ -25,7 +25,7 @@ Every figure below comes from "the CI run": the clean-clone `bash .ci/run` of 20
 | vref | in | DAC reference, 1.0 V |
 | vcm | in | Input common mode, 0.6 V |
 | clk | in | 200 MHz clock |
-| rst_n | in | Asynchronous reset, active low. The first frame after its release tracks and converts |
+| rst_n | in | Asynchronous reset, active low. Hold it low across at least one rising clock edge. The first rising edge after its release starts T0 of the first frame, which tracks without a break to the falling edge of T1 and converts; near full scale its code is as close to the ideal as a later frame's (startup row) |
 | phi_t | in | Screen activation, active low, high in normal operation |
 | code[9:0] | out | Conversion result, loaded on the falling edge of T11 and held for a frame. Read it while valid is high |
 | valid | out | High for the T0 period that follows each conversion or screen |
@@ -37,6 +37,7 @@ A frame is twelve clock periods, T0 to T11.
 
 | Period | Action |
 |---|---|
+| First rising edge after rst_n rises | T0 of the first frame. The plates track from this edge, with the DAC parked at the reset code |
 | Falling edge of T11 of the previous frame | The last decision is registered, join falls, and then the sampling switches close onto the top plates near VCM. The DAC keeps the final code |
 | Rising edge of T0 | The DAC returns to the reset code while the plates track (park, about 0.7 ns after the edge) |
 | T0 | valid is high for the previous frame's code |
@@ -46,7 +47,7 @@ A frame is twelve clock periods, T0 to T11.
 | T2 to T10, falling edge | sar_ctrl registers the decision and steps the DAC |
 | Falling edge of T11 | The last decision completes the code, which is loaded |
 
-The plates track for two clock periods, 10 ns, and at least 6.6 ns of that is left after the DAC has started to return. In a screen frame the switches keep tracking and no sample is taken. rst_n, while low, holds the switches closed and the comparator off, and the DAC registers clear on the first falling clock edge after a rising edge in reset.
+The plates track for two clock periods, 10 ns, and at least 6.6 ns of that is left after the DAC has started to return. In a screen frame the switches keep tracking and no sample is taken. While rst_n is low the comparator is off and the sampling switches follow the clock: they conduct in each high phase, and the boot capacitors recharge in each low phase. The DAC registers clear on the first falling clock edge after a rising edge in reset. The first frame after reset tracks for 7.5 ns without a break, from its T0 to the falling edge of T1, as long as a normal frame tracks after its DAC return.
 
 ## Screen
 
@@ -106,6 +107,8 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 | Largest gate to source or drain voltage of any device in comp_input, near-Nyquist sine | at most 1.32 V | 1.26 V | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
 
 The table was written by `tclsh scripts/datasheet_table.tcl build/signoff/intrip "the CI run"` from that run's values.
+
+The startup row is the convert bench's first conversion: the supply ramps to its value in 20 ns, rst_n is released two clock periods later in a low clock phase, and the input sits at the centre of code 1021 (Vd = +0.9951 V, 50 ohm per side), so its near-rail side is above the 1.08 V supply of the slow corners. The eight known inputs of the convert rows follow it.
 
 The delay row is taken at 10 mV of overdrive. Nearer the trip point the comparator is slower: at 0.3 mV the extracted core takes 1.83 to 1.87 ns at slow_cold (the model bench in the CI run), so q then settles about 2.27 ns after the rising edge, later than the 2.2 ns that the flow's constraints assume for q, though still before the falling edge that registers it. The model takes its delay curve from these runs and drops every decision that resolves after the comparator is reset, so its SNDR includes slow decisions; it does not model the register's setup time.
 

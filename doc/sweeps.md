@@ -4,6 +4,21 @@ These runs are too long for CI or sit at corners that the locked rows do not nam
 
 All of them were run before the changes of the design note on the CI time. Since then the offset search takes a 20 ps step cap, the settle and screen_frame decks keep ngspice's analog trtol, and the model's sampler deck takes a 100 ps step cap; the offset, crossings and screen frame runs below were made with the earlier decks and have not been run again.
 
+The crossings and the routed-logic converter below also predate the first frame's input at the centre of code 1021 and the change of the first frame after reset (design note on the first frame after reset); their startup figures are of a first input at -899 mV with rst_n released three clock periods after the supply ramp.
+
+## First frame after reset at ss, 1.08 V and 85 C
+
+`make first-frame-ss-hot` runs the convert bench with slow_cold's models and supply at 85 C (`signoff sim signoff/intrip.toml convert --corner slow_cold --at temp=85`): the whole converter on transistors, the first frame after reset at the centre of code 1021 with rst_n released two clock periods after the supply ramp, then the eight known inputs. Runs of 2026-12-26, with the logic before and after the change of the first frame after reset; the run after it also has comp_input's series NMOS in cin's VCM reset (design note on comp_input's VCM reset NMOS).
+
+| Figure (limit) | Before, started 06:34 | After, started 08:24 |
+|---|---|---|
+| First code, input at the sampling edge | 1018 at 994.30 mV | 1020 at 995.16 mV |
+| startup (2 LSB) | **3** | 1 |
+| convert, worst code error of the eight (2 LSB) | 1 | 1 |
+| join_gap (0.5 ns) | -58.8, not a gap: that bench counted join's rises from the release | 1.24 |
+| boot_gate (1.32 V) | 1.19 | 1.19 |
+| input_gate (1.32 V) | 1.31 | 1.28 |
+
 ## Offset, 300 mismatch samples
 
 `make offset-300` runs the offset bench at tt with 300 fixed-seed mismatch samples on the extracted comparator core (comp_preamp, comp_latch and comp_outlatch from `make layout`). Run on 2026-12-25:
