@@ -25,13 +25,14 @@ Every figure comes from the CI run, the clean-clone `bash .ci/run` named in the 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | Worst code error, eight known inputs | at most 2 LSB | 1 to 2 LSB | every corner, 2 LSB at fast_hot | convert |
-| DAC lines after the clock edge, d_cosim view | at most 0.9 ns | 0.411 to 0.853 ns | every corner, slowest at slow_cold | cosim_delay |
+| First conversion after reset, input at the centre of code 1021 | at most 2 LSB | 1 to 2 LSB | every corner, 2 LSB at fast_hot | convert |
+| DAC lines after the clock edge, d_cosim view | at most 0.9 ns | 0.411 to 0.861 ns | every corner, slowest at slow_cold | cosim_delay |
 | Top-plate capacitance outside the array | at most 7 fF | 6.7 to 6.75 fF | every corner | top_parasitic |
 | Largest device voltage in the sampling network at full-scale steps | at most 1.6 V | 1.57 V | fast_hot | steps |
-| bootstrap_switch gate voltages | at most 1.32 V | 1.21 to 1.39 V, **missed** at fast_hot | every corner | convert |
-| SNDR at -1 dBFS near Nyquist | at least 54 dB | 59.2 to 59.3 dB | every corner | model |
-| Power at 16.7 MS/s | at most 650 uW | 628 uW | tt | power |
-| Walden figure of merit | | 50 fJ per conversion step | tt | power and model |
+| bootstrap_switch gate voltages | at most 1.32 V | 1.21 to 1.4 V, **missed** at fast_hot | every corner | convert |
+| SNDR at -1 dBFS near Nyquist | at least 54 dB | 58.9 to 59.5 dB | every corner | model |
+| Power at 16.7 MS/s | at most 650 uW | 632 uW | tt | power |
+| Walden figure of merit | | 51 fJ per conversion step | tt | power and model |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the frame, the screen procedure and every row of the specification with its limit, its figure, the corners, what it was simulated on and the run that made it.
 

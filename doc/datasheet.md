@@ -4,15 +4,15 @@ intrip is a 10-bit differential successive-approximation ADC for the baseband of
 
 The reference (VREF, 1.0 V), the input common mode (VCM, 0.6 V) and the clock come from the board. The full scale is 2 Vpp differential, one LSB is 1.953 mV, and the ideal code of a differential input Vd is floor(Vd / LSB) + 512, clipped to 0 and 1023.
 
-Every figure below comes from "the CI run": the clean-clone `bash .ci/run` of 2026-12-25 (17:32 to 18:01, 28 minutes 0 seconds on 8 cores, commit 8dd0949), in which `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/intrip.toml` ended SIGNOFF OPEN, with 31 of its 36 rows met, the five misses on the pending list and all three planted faults caught. Only SIGNOFF PASS is signed off. Runs outside CI are named where they are used and recorded in doc/sweeps.md.
+Every figure below comes from "the CI run": the clean-clone `bash .ci/run` of 2026-12-26 (08:44 to 09:19, 34 minutes 24 seconds on 8 cores, commit d82e915), in which `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/intrip.toml` ended SIGNOFF OPEN, with 31 of its 36 rows met, the five misses on the pending list and all four planted faults caught. Only SIGNOFF PASS is signed off. Runs outside CI are named where they are used and recorded in doc/sweeps.md.
 
 | Figure | Value |
 |---|---|
 | Resolution | 10 bits |
 | Conversion rate | 16.67 MS/s from a 200 MHz clock |
-| SNDR, -1 dBFS at 8.317 MHz, model | 59.2 to 59.3 dB (ENOB 9.54 to 9.56) |
-| Power from VDD and VREF, tt | 628.4 uW |
-| Walden figure of merit, tt | 50 fJ per conversion step |
+| SNDR, -1 dBFS at 8.317 MHz, model | 58.9 to 59.5 dB (ENOB 9.49 to 9.59) |
+| Power from VDD and VREF, tt | 631.8 uW |
+| Walden figure of merit, tt | 51 fJ per conversion step |
 | Code error, eight inputs, every corner | 1 to 2 LSB |
 | Comparator offset sigma, extracted core | 2.03 mV (40 samples), 2.35 mV (300 samples, `make offset-300`, with the search's earlier 2 ps step cap) |
 | Smallest open detected by the screen | 4.8 to 12.6 kohm (limit 50 kohm) |
@@ -68,7 +68,7 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 |---|---|---|---|---|---|---|
 | Eight known inputs, worst code error, typical corner | at most 2 LSB | 1 LSB | tt | met | schematic, extracted core | the CI run |
 | Eight known inputs, worst code error, no mismatch | at most 2 LSB | 1 to 2 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
-| First conversion after the supply ramp, code error | at most 2 LSB | 0 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| First conversion after the supply ramp, code error | at most 2 LSB | 1 to 2 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
 | Comparator input offset sigma, untrimmed | at most 4 mV | 2.03 mV | tt, sigma of 40 samples | met | extracted core | the CI run |
 | Clock to static-latch output, 10 mV overdrive, 0.6 V common mode | at most 1.8 ns | 0.743 to 1.18 ns | tt, slow_cold, fast_hot, sf, fs | met | extracted core | the CI run |
 | Comparator input-referred noise, an estimate from .noise | at most 0.6 mV (stretch) | 0.177 to 0.32 mV | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted core, .noise estimate | the CI run |
@@ -77,30 +77,30 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 | Defect-free latch keeps both states through a 5 ns pulse | at least 1 | 1 | tt, slow_cold, fast_hot, sf, fs, 150 samples | met | extracted comp_outlatch | the CI run |
 | A 20 kohm open in the nMOS branch is detected | at most 20 kohm (stretch) | 4.78 to 12.6 kohm | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted comp_outlatch | the CI run |
 | A 20 kohm open in the pMOS branch is detected | at most 20 kohm (stretch) | 5.33 to 10.8 kohm | tt, slow_cold, fast_hot, sf, fs | stretch, met | extracted comp_outlatch | the CI run |
-| Supply and reference power at 16.7 MS/s, logic as kit cells | at most 650 uW | 628 uW | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
-| SNDR at -1 dBFS near Nyquist, model with this corner's transistor parameters | at least 54 dB | 59.2 to 59.3 dB | tt, slow_cold, fast_hot, sf, fs | met | model, parameters from the schematic sampler and the extracted core | the CI run |
+| Supply and reference power at 16.7 MS/s, logic as kit cells | at most 650 uW | 632 uW | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
+| SNDR at -1 dBFS near Nyquist, model with this corner's transistor parameters | at least 54 dB | 58.9 to 59.5 dB | tt, slow_cold, fast_hot, sf, fs | met | model, parameters from the schematic sampler and the extracted core | the CI run |
 | Model comparator delay against overdrive, worst error against the transistors | at most 15 % | 4.92 to 8.57 % | tt, slow_cold, fast_hot, sf, fs | met | model against the extracted core | the CI run |
 | Self-checking bench of sar_ctrl around the behavioural converter | at most 0 | 0 | tt | met | RTL around the ideal model | the CI run |
 | Outputs that stay unknown after reset in Icarus | at most 0 | 0 | tt | met | RTL | the CI run |
-| Worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.0416 ns | tt | met | routed logic | the CI run |
-| Worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.0722 ns | tt | met | routed logic | the CI run |
+| Worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.002 ns | tt | met | routed logic | the CI run |
+| Worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.0685 ns | tt | met | routed logic | the CI run |
 | Violations left after detailed routing | at most 0 | 0 | tt | met | routed logic | the CI run |
 | Largest gate to source, gate to drain or drain to source voltage of any device in bootstrap_switch, cdac_driver, comp_input and clock_gen, against the kit model's VGS_MAX, VGD_MAX and VDS_MAX | at most 1.6 V | 1.57 V | fast_hot | met | schematic, d_cosim view of sar_ctrl | the CI run |
 | Largest gate to source or drain voltage of any device in bootstrap_switch, full-scale steps, screen loads and a reset in mid-conversion | at most 1.32 V | 1.41 V | fast_hot | **missed** at fast_hot | schematic, d_cosim view of sar_ctrl | the CI run |
 | Largest gate to source or drain voltage of any device in comp_input, full-scale steps, screen loads and a reset in mid-conversion | at most 1.32 V | 1.36 V | fast_hot | **missed** at fast_hot | schematic, d_cosim view of sar_ctrl | the CI run |
 | Drain to source voltage of the bootstrap_switch cascode, full-scale steps, screen loads and a reset | at most 1.5 V | 1.36 V | fast_hot | met | schematic, d_cosim view of sar_ctrl | the CI run |
 | Whole converter, load frame then screen frame: a 50 kohm open in either branch reads the flipped state, the good latch the loaded one | at most 0 | 0 | slow_cold | met | schematic, extracted core, 50 kohm opens in the extracted comp_outlatch | the CI run |
-| Routed sar_ctrl on kit cells, the clock edge at the pin (falling for a decision, rising for park) to the last DAC pin edge | at most 0.9 ns | 0.345 to 0.771 ns | tt, slow_cold, fast_hot, sf, fs | met | routed logic on kit cells | the CI run |
-| Comparator input at each strobe against its settled value, DAC steps at the logic's own timing | at most 0.25 LSB | 0.0105 to 0.0933 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core as load | the CI run |
+| Routed sar_ctrl on kit cells, the clock edge at the pin (falling for a decision, rising for park) to the last DAC pin edge | at most 0.9 ns | 0.34 to 0.753 ns | tt, slow_cold, fast_hot, sf, fs | met | routed logic on kit cells | the CI run |
+| Comparator input at each strobe against its settled value, DAC steps at the logic's own timing | at most 0.25 LSB | 0.0191 to 0.103 LSB | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core as load | the CI run |
 | Top-plate capacitance outside the array, the extra unit, 4 fF within 3 fF | at least 1 fF, at most 7 fF | 6.7 to 6.75 fF | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
-| join rises at least 0.5 ns after the sampling edge | at least 0.5 ns | 0.773 to 0.941 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
-| The d_cosim view of sar_ctrl, the same path, as the converter benches simulate it | at most 0.9 ns | 0.411 to 0.853 ns | tt, slow_cold, fast_hot, sf, fs | met | d_cosim view on kit cells | the CI run |
-| Largest gate to source or drain voltage of any device in bootstrap_switch | at most 1.32 V | 1.21 to 1.39 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
-| Largest drain to source voltage of the bootstrap_switch cascode | at most 1.5 V | 1.31 to 1.41 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
-| Largest gate to source or drain voltage of any device in comp_input | at most 1.32 V | 1.27 to 1.35 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
-| Largest drain to source voltage of the comp_input cascode | at most 1.5 V | 1.13 to 1.2 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
-| comp_input series switch at 0.6 V, so that R times cin's 50 fF stays at 0.1 ns | at most 2000 ohm | 743 to 1620 ohm | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
-| A 1 LSB top-plate step settles into cin within 0.1 LSB | at most 0.25 ns | 0.118 to 0.201 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
+| join rises at least 0.5 ns after the sampling edge | at least 0.5 ns | 0.772 to 0.94 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| The d_cosim view of sar_ctrl, the same path, as the converter benches simulate it | at most 0.9 ns | 0.411 to 0.861 ns | tt, slow_cold, fast_hot, sf, fs | met | d_cosim view on kit cells | the CI run |
+| Largest gate to source or drain voltage of any device in bootstrap_switch | at most 1.32 V | 1.21 to 1.4 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
+| Largest drain to source voltage of the bootstrap_switch cascode | at most 1.5 V | 1.34 to 1.43 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| Largest gate to source or drain voltage of any device in comp_input | at most 1.32 V | 1.28 to 1.36 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | schematic, extracted core | the CI run |
+| Largest drain to source voltage of the comp_input cascode | at most 1.5 V | 1.18 to 1.24 V | tt, slow_cold, fast_hot, sf, fs | met | schematic, extracted core | the CI run |
+| comp_input series switch at 0.6 V, so that R times cin's 50 fF stays at 0.1 ns | at most 2000 ohm | 742 to 1609 ohm | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
+| A 1 LSB top-plate step settles into cin within 0.1 LSB | at most 0.25 ns | 0.131 to 0.202 ns | tt, slow_cold, fast_hot, sf, fs | met | schematic | the CI run |
 | Held state and every screen device, largest voltage across gate and channel | at most 1.32 V | 1.18 to 1.35 V | tt, slow_cold, fast_hot, sf, fs | **missed** at fast_hot | extracted comp_outlatch | the CI run |
 | Codes of the power run against the sine held on the top plates | at most 2 LSB | 1 LSB | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
 | Largest gate to source or drain voltage of any device in bootstrap_switch, near-Nyquist sine | at most 1.32 V | 1.28 V | tt | met | schematic, extracted core, routed logic on kit cells | the CI run |
@@ -108,7 +108,7 @@ phi_t is read only on the falling edge of T0. A pulse at any other time never re
 
 The table was written by `tclsh scripts/datasheet_table.tcl build/signoff/intrip "the CI run"` from that run's values.
 
-The startup row is the convert bench's first conversion: the supply ramps to its value in 20 ns, rst_n is released two clock periods later in a low clock phase, and the input sits at the centre of code 1021 (Vd = +0.9951 V, 50 ohm per side), so its near-rail side is above the 1.08 V supply of the slow corners. The eight known inputs of the convert rows follow it.
+The startup row is the convert bench's first conversion: the supply ramps to its value in 20 ns, rst_n is released two clock periods later in a low clock phase, and the input sits at the centre of code 1021 (Vd = +0.9951 V, 50 ohm per side), so its near-rail side is above the 1.08 V supply of the slow corners. The eight known inputs of the convert rows follow it. In the CI run the first code reads 1020 against an ideal 1021 at tt, slow_cold, sf and fs, and 1019 at fast_hot, where the ninth conversion, a normal frame at 897.7 mV, also reads 2 below its ideal code.
 
 The delay row is taken at 10 mV of overdrive. Nearer the trip point the comparator is slower: at 0.3 mV the extracted core takes 1.83 to 1.87 ns at slow_cold (the model bench in the CI run), so q then settles about 2.27 ns after the rising edge, later than the 2.2 ns that the flow's constraints assume for q, though still before the falling edge that registers it. The model takes its delay curve from these runs and drops every decision that resolves after the comparator is reset, so its SNDR includes slow decisions; it does not model the register's setup time.
 
@@ -118,13 +118,13 @@ The model bench prints these beside its rows at each corner (the CI run). The tr
 
 | Corner | SNDR (dB) | ENOB | SFDR (dB) | HD3 of the sampler (dBc) | Trip point (mV) | Noise (mV rms) | Delay fit t0, tau (ns) | Delay error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59.3 | 9.56 | 68.0 | -69.2 | 1.40 | 0.26 | 1.134, 0.103 | 4.9 |
-| slow_cold | 59.3 | 9.56 | 65.9 | -67.5 | 0.93 | 0.18 | 1.618, 0.170 | 8.6 |
-| fast_hot | 59.2 | 9.54 | 70.7 | -73.0 | 1.57 | 0.32 | 0.941, 0.080 | 5.6 |
-| sf | 59.3 | 9.56 | 66.8 | -68.5 | 1.21 | 0.23 | 1.139, 0.101 | 5.1 |
-| fs | 59.3 | 9.56 | 67.6 | -69.8 | 1.57 | 0.27 | 1.128, 0.104 | 5.1 |
+| tt | 59.1 | 9.53 | 67.8 | -69.4 | 1.40 | 0.26 | 1.134, 0.103 | 4.9 |
+| slow_cold | 59.5 | 9.59 | 65.9 | -67.6 | 0.93 | 0.18 | 1.618, 0.170 | 8.6 |
+| fast_hot | 59.1 | 9.53 | 68.4 | -73.1 | 1.57 | 0.32 | 0.941, 0.080 | 5.6 |
+| sf | 58.9 | 9.49 | 66.7 | -68.4 | 1.21 | 0.23 | 1.139, 0.101 | 5.1 |
+| fs | 59.3 | 9.56 | 67.0 | -70.0 | 1.57 | 0.27 | 1.128, 0.104 | 5.1 |
 
-The Walden figure of merit at tt, from the power row's 628.4 uW and the model's ENOB of 9.56 at 16.67 MS/s, is 50 fJ per conversion step (the CI run).
+The Walden figure of merit at tt, from the power row's 631.8 uW and the model's ENOB of 9.53 at 16.67 MS/s, is 51 fJ per conversion step (the CI run).
 
 ## Plots
 
@@ -156,8 +156,8 @@ Five rows of this design's own review miss at fast_hot, where the supply is itse
 
 | Row | Limit | Best figure | What is left |
 |---|---|---|---|
-| bootstrap_switch, every device, gate to source or drain | 1.32 V | 1.39 V at fast_hot | MSW's gate to drain while the DAC's return kicks the plate under the boosted gate, and feedthrough of the sample edge into sb, sbj and cb |
-| comp_input, every device, gate to source or drain | 1.32 V | 1.35 V at fast_hot | join and comp_input's local nodes swing past a rail at the clock edges |
+| bootstrap_switch, every device, gate to source or drain | 1.32 V | 1.40 V at fast_hot | MSW's gate to drain while the DAC's return kicks the plate under the boosted gate, and feedthrough of the sample edge into sb, sbj and cb |
+| comp_input, every device, gate to source or drain | 1.32 V | 1.36 V at fast_hot | join and comp_input's local nodes swing past a rail at the clock edges |
 | The screen's held state and devices | 1.32 V | 1.35 V at fast_hot | qb swings up to 50 mV past a rail on each write while the sampler's gates sit at the rails |
 | bootstrap_switch at full-scale steps, screen loads and a reset | 1.32 V | 1.41 V at fast_hot | as the first row, with the plate kicked 0.23 V below ground when the input is 30 mV beyond full scale |
 | comp_input at full-scale steps, screen loads and a reset | 1.32 V | 1.36 V at fast_hot | as the second row, at the plate kicks of full-scale steps |

@@ -73,3 +73,7 @@ Minutes of each bench in that run, the sum of its runs, each run on one core (sc
 The longest bench is convert, and its slow_cold run the longest run. The spec group ended 1.3 minutes after the steps run, which started 8.1 minutes into it and took 11.5; the faults' 5.8 minutes were those of the boot_cap_small fault, whose five model runs went two at a time.
 
 Against the CI run of bebc871 the figures that the changed benches print moved as follows: dac_settle from 0.0111 to 0.0943 LSB to 0.0105 to 0.0933 LSB; the offset sigma from 2.03 to 2.026 mV; SNDR from 59.2 to 59.4 dB to 59.2 to 59.3 dB (59.3265 dB at tt), with the sampler's HD3 at tt from -69.7 to -69.2 dBc; screen_frame stayed at 0 wrong reads. The SNDR and HD3 moved the way of a less linear sampler, so the capped sampler does not flatter the model.
+
+## The CI run of d82e915 (first frame after reset)
+
+The clean-clone CI run of commit d82e915 on 2026-12-26 took 34 minutes 24 seconds on 8 cores and 215.9 minutes of user time, over the 30-minute aim and under the 240 core-minute cap. Every simulated bench took longer than in the CI run of 8dd0949: convert 93.9 minutes for its five runs (19.9 at slow_cold, against 15.7), logic_delay 28.2, settle 17.2, steps 14.7, power 13.2, screen_frame's three cases 12.6, model 10.6 and model under the boot_cap_small fault 10.7, cosim_delay 6.4 (minutes of each run's wall time from its log files, one core each). To tell the change from the machine, the convert bench at slow_cold was run afterwards side by side for the commit before the change (7e4566b, first input at -899 mV) and for d82e915: 19.4 and 19.1 minutes. A hand-run of the first 110 ns of the convert deck at tt with the first input at the centre of code 1021 and at -899 mV took 209.7 and 212.5 seconds. The change costs no run time; on this day the machine ran the same deck about a quarter slower than on 2026-12-25. Nothing was changed for the CI time in this issue, and the CI time is on the pending list.
