@@ -29,7 +29,7 @@ The logic bench now checks that every sampling edge after reset follows at least
 
 ## After the fix
 
-The same convert bench:
+The same convert bench, on the fixed logic before the comp_input change below:
 
 | Corner | Input at the sampling edge | First code | Ideal | Error (limit 2 LSB) |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The same convert bench:
 | tt | 995.30 mV | 1020 | 1021 | 1 LSB |
 | fast_hot | 995.38 mV | 1019 | 1021 | 2 LSB |
 
-The CI run of the final circuits (the datasheet's run) gives the same first codes: 1020 at tt, slow_cold, sf and fs, and 1019 at fast_hot. At ss, 1.08 V and 85 C the plates stood at 0.9958 V just before the first sampling edge, against 0.9952 V at the pins. At fast_hot the ninth conversion, a normal frame at 897.7 mV, reads 969 against 971, so the first frame is as far off as a normal one there. Other benches, each with `signoff sim signoff/intrip.toml BENCH --corner CORNER` on the fixed logic before the comp_input change below: screen_frame at slow_cold 0 wrong reads, settle at slow_cold 0.098 LSB, steps at fast_hot the figures of the CI run before the fix (steps_soa 1.573 V, steps_boot_gate 1.414 V, steps_input_gate 1.359 V, steps_boot_cascode 1.361 V), power at tt 631.6 uW (628.4 uW before; the flow placed the changed logic anew), flow setup slack 0.002 ns at the flow's slow corner, on the path from pending[8] to the tested[7] pin, logic_delay 0.753 ns and cosim_delay 0.861 ns at slow_cold. The rig of these two delay benches releases rst_n before the rising edge at 7.5 ns as before, so its measured edges now come 5 ns later, one clock period, and the bench measures them there. The steps bench releases its two resets 5 ns earlier, so its frames keep their times.
+The CI run of the final circuits (the datasheet's run) gives the same first codes: 1020 at tt, slow_cold, sf and fs, and 1019 at fast_hot. At ss, 1.08 V and 85 C the plates stood at 0.9958 V just before the first sampling edge, against 0.9952 V at the pins. At fast_hot the ninth conversion, a normal frame at 897.7 mV, reads 969 against 971, so the first frame is as far off as a normal one there. Other benches, each with `signoff sim signoff/intrip.toml BENCH --corner CORNER` on the same tree: screen_frame at slow_cold 0 wrong reads, settle at slow_cold 0.098 LSB, steps at fast_hot the figures of the CI run before the fix (steps_soa 1.573 V, steps_boot_gate 1.414 V, steps_input_gate 1.359 V, steps_boot_cascode 1.361 V), power at tt 631.6 uW (628.4 uW before; the flow placed the changed logic anew), flow setup slack 0.002 ns at the flow's slow corner, on the path from pending[8] to the tested[7] pin, logic_delay 0.753 ns and cosim_delay 0.861 ns at slow_cold. The rig of these two delay benches releases rst_n before the rising edge at 7.5 ns as before, so its measured edges now come 5 ns later, one clock period, and the bench measures them there. The steps bench releases its two resets 5 ns earlier, so its frames keep their times.
 
 ## What the near-full-scale input shows besides
 
