@@ -3,7 +3,30 @@
 source [file join $root scripts routed_netlist.tcl]
 
 set netlist_case [routed::slurp [file join $root tests cases flow_netlist.v]]
-set spef_case [routed::slurp [file join $root tests cases flow_netlist.spef]]
+
+# a routed sar_ctrl's SPEF in the flow's form: a name map and made-up net totals
+proc spef_case {} {
+    set names [list q {\decisions\[0\]} net1 rst_n clk phi_t valid sample_en comp_en]
+    foreach {bus width} {tested 8 pending 9 decision 9 decision_b 9 code 10} {
+        for {set i 0} {$i < $width} {incr i} {
+            lappend names "$bus\[$i\]"
+        }
+    }
+    lappend names park park_b
+    set totals {1 0.0021 2 0.0015 3 0.0123}
+    set text "*SPEF \"ieee 1481-1999\"\n*DESIGN \"sar_ctrl\"\n*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 OHM\n\n*NAME_MAP\n"
+    set index 0
+    foreach name $names {
+        append text "*[incr index] $name\n"
+    }
+    append text "\n*PORTS\nclk I\n"
+    for {set net 1} {$net <= $index} {incr net} {
+        set total [expr {[dict exists $totals $net] ? [dict get $totals $net] : "0.0005"}]
+        append text "\n*D_NET *$net $total\n*CONN\n*END\n"
+    }
+    return $text
+}
+set spef_case [spef_case]
 set kit_case ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n.subckt sg13g2_buf_1 X A VDD VSS\n.ends\n.subckt sg13g2_dfrbpq_1 Q\n+ CLK D RESET_B VDD VSS\n.ends\n"
 
 test "kit pin order, continuation lines joined" {
