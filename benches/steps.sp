@@ -6,8 +6,9 @@ intrip steps: device voltages of the sampling network at full-scale steps, scree
 
 * frame timing
 * The reset is released at 31.1 ns, in the low phase before the rising edge that starts T0,
-* and the sampling edges (falling edge of T1) come at 40 ns + k * 60 ns. Tracking starts 10 ns before each, at the falling edge of T11, and the
-* DAC returns at the rising edge of T0. A reset at 409 ns moves the later frames by 30 ns.
+* and the sampling edges (falling edge of T1) come at 40 ns + k * 60 ns. Tracking starts
+* 10 ns before each, at the falling edge of T11, and the DAC returns at the rising edge of
+* T0. A reset at 409 ns moves the later frames by 30 ns.
 .param full={vref/2} load={(vref + 30m)/2}
 
 * inputs, 50 ohm per side
